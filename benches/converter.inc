@@ -1,0 +1,25 @@
+* Converter under test
+.include ../cells/arran_comparator.spice
+.include ../cells/arran_analog.spice
+.include controller.inc
+
+* supplies and references
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 10
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 10
+
+* source impedances of the bench's signals
+rvin vsrc vin 1k
+rclk clk_src clk 100
+rpd pd_src pd 100
+rrst rst_src rst_n 100
+
+* analog macro and controller
+xdut avdd 0 vref vcm vin clk pd hold strobe_en
++ bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 cmp arran_analog
+xctl dvdd 0 clk rst_n pd cmp hold strobe_en
++ bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy arran_controller

@@ -1,0 +1,1 @@
+"""Arran converter model and measurement code."""

@@ -1,0 +1,51 @@
+"""Output codes of the converter read from a simulation record"""
+
+from model.waveform import WaveformError, edges, value_at
+
+BITS = 10
+
+
+def bit_names():
+    return [f"d{k}" for k in reversed(range(BITS))]
+
+
+def logic_level(value, supply):
+    """Return 1 or 0 for a settled digital level, refusing anything in between."""
+    if value >= 0.7 * supply:
+        return 1
+    if value <= 0.3 * supply:
+        return 0
+    raise WaveformError(f"level {value:.3f} V is neither low nor high at {supply:g} V")
+
+
+def read_codes(record, supply):
+    """List (drdy rising edge, code) for every complete ready pulse in the record."""
+    time = record["time"]
+    rises = edges(time, record["drdy"], 0.5 * supply, rising=True)
+    falls = edges(time, record["drdy"], 0.5 * supply, rising=False)
+
+    conversions = []
+    for rise in rises:
+        fall = next((instant for instant in falls if instant > rise), None)
+        if fall is None:
+            continue
+
+        # sample the bus mid-pulse, clear of both bridge edges
+        instant = 0.5 * (rise + fall)
+        code = 0
+        for name in bit_names():
+            code = 2 * code + logic_level(value_at(time, record[name], instant), supply)
+        conversions.append((rise, code))
+    return conversions
+
+
+def sampled_inputs(record, conversions, supply, signal="vsrc"):
+    """The input held at the hold edge that started each conversion."""
+    holds = edges(record["time"], record["hold"], 0.5 * supply, rising=True)
+    inputs = []
+    for ready, _ in conversions:
+        started = [instant for instant in holds if instant < ready]
+        if not started:
+            raise WaveformError(f"conversion ready at {ready:g} s has no hold edge before it")
+        inputs.append(value_at(record["time"], record[signal], started[-1]))
+    return inputs
