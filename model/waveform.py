@@ -7,6 +7,14 @@ class WaveformError(ValueError):
     pass
 
 
+def vector_name(name):
+    """Node voltages are keyed by their node name, so v(top) and top are one column."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
 def read_wrdata(path, required=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set."""
     try:
@@ -17,7 +25,7 @@ def read_wrdata(path, required=()):
     if len(lines) < 2:
         raise WaveformError(f"{path}: no data rows")
 
-    names = [name.lower() for name in lines[0]]
+    names = [vector_name(name) for name in lines[0]]
     columns = {name: [] for name in names}
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -34,7 +42,7 @@ def read_wrdata(path, required=()):
     time = columns[names[0]]
     if any(b <= a for a, b in zip(time, time[1:])):
         raise WaveformError(f"{path}: time does not increase")
-    missing = [name for name in required if name.lower() not in columns]
+    missing = [name for name in required if vector_name(name) not in columns]
     if missing:
         raise WaveformError(f"{path}: missing columns {', '.join(missing)}")
     columns["time"] = time

@@ -1,0 +1,36 @@
+* Arran comparator bias
+.subckt arran_bias avdd avss pd pd_b nbias
+
+* PMOS mirror, long for matching; leaks less than at minimum length
+xp1 nbias pg avdd avdd sg13_lv_pmos w=4u l=1u
+xp2 pg pg avdd avdd sg13_lv_pmos w=4u l=1u
+
+* NMOS pair, each a stack of two so the preamp tail stack copies it
+* unit side: W/L 4u/0.5u twice
+xn1a nbias nbias n1 avss sg13_lv_nmos w=4u l=0.5u
+xn1b n1 nbias avss avss sg13_lv_nmos w=4u l=0.5u
+* degenerated side: four units (K = 4)
+xn2a pg nbias n2 avss sg13_lv_nmos w=16u l=0.5u ng=8
+xn2b n2 nbias rs avss sg13_lv_nmos w=16u l=0.5u ng=8
+* sets the current, about 8 uA a branch
+xrs rs avss avss rppd w=1u l=35u b=0
+
+* start-up detector: vs is high while nbias is low
+* weak long pull-up, off in power-down
+xsu_up vs pd avdd avdd sg13_lv_pmos w=0.15u l=4u
+* pull-down copies the unit side, far stronger than the pull-up once running
+xsu_dn vs nbias avss avss sg13_lv_nmos w=2u l=0.5u
+* holds vs low in power-down, so the injector stays off
+xsu_pd vs pd avss avss sg13_lv_nmos w=0.3u l=0.13u
+
+* start-up injector: pulls the PMOS gates down into nbias
+xsu pg vs nbias avss sg13_lv_nmos w=0.5u l=0.13u
+
+* power-down: PMOS gates to avdd, nbias to ground
+* minimum length, so off-state leakage stays small in operation
+xpd_p pg pd_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+xpd_n nbias pd avss avss sg13_lv_nmos w=0.5u l=0.13u
+
+* estimated wire load: nbias to the preamp tail, about 30 um of Metal1
+cw_nbias nbias avss 3f
+.ends arran_bias

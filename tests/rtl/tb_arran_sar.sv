@@ -1,0 +1,264 @@
+// Arran SAR controller testbench
+
+`timescale 1ns / 100ps
+
+module tb_arran_sar;
+
+  localparam real PERIOD = 20.0;
+  localparam logic [9:0] PRESET = 10'b10_0000_0000;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
+  logic       cmp = 1'b0;
+  logic       hold, strobe_en, drdy;
+  logic [9:0] bits, code;
+
+  arran_sar dut (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .pd       (pd),
+      .cmp      (cmp),
+      .hold     (hold),
+      .strobe_en(strobe_en),
+      .bits     (bits),
+      .code     (code),
+      .drdy     (drdy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Reference model state
+  int          checks = 0;
+  int          conversions = 0;
+  int          edges = 0;
+  logic        sleep;
+  logic        checking = 1'b0;
+  logic [9:0]  target = 10'd0;
+  logic [9:0]  code_model = 10'd0;
+  int          target_index = 0;
+  logic [9:0]  targets[$] = '{10'd0, 10'd1023, 10'd512, 10'd511, 10'd1, 10'd1022,
+                              10'd341, 10'd682, 10'd256, 10'd767};
+  realtime     release_time = 0.0;
+  realtime     last_drdy_time = 0.0;
+  realtime     wake_time = 0.0;
+  logic        awaiting_first = 1'b0;
+  logic        last_drdy_valid = 1'b0;
+
+  assign sleep = pd | ~rst_n;
+
+  // Stop on any mismatch
+  task automatic check(input logic ok, input string what);
+    checks++;
+    if (ok !== 1'b1) begin
+      $display("FAIL at %0t ns: %s (hold=%b strobe_en=%b bits=%b code=%0d drdy=%b)",
+               $realtime, what, hold, strobe_en, bits, code, drdy);
+      $display("failures = 1");
+      $fatal(1, "mismatch");
+    end
+  endtask
+
+  function automatic logic [9:0] next_target();
+    logic [9:0] value;
+    if (target_index < targets.size()) value = targets[target_index];
+    else value = 10'($urandom_range(0, 1023));
+    target_index++;
+    return value;
+  endfunction
+
+  // Comparator stand-in
+  // A strobe answers from the target, so the code converges on it. Between
+  // strobes the output is scrambled to catch a read at the wrong edge.
+  always @(posedge clk) begin
+    if (strobe_en) #1 cmp = (bits <= target);
+    else #1 cmp = 1'($urandom_range(0, 1));
+  end
+
+  // Expected phase of the current cycle
+  // Cycles are counted from the first falling edge at which the wake
+  // synchroniser is out, so -1 and -2 are the synchroniser cycles.
+  function automatic void expected(input int t, output logic e_hold, output logic e_strobe,
+                                   output logic e_drdy, output int bit_cycle);
+    int p;
+    e_drdy = 1'b0;
+    bit_cycle = -1;
+    if (t < 0) p = -1;
+    else if (t <= 16) p = t - 1;
+    else begin
+      p = (t - 17) % 16;
+      e_drdy = (p == 0);
+    end
+    e_hold = (p >= 5);
+    e_strobe = (p >= 6);
+    if (p >= 6) bit_cycle = p - 6;
+  endfunction
+
+  function automatic logic [9:0] expected_bits(input int bit_cycle);
+    logic [9:0] mask;
+    if (bit_cycle < 0) return PRESET;
+    mask = ~((10'd1 << (10 - bit_cycle)) - 10'd1);
+    return (target & mask) | (10'd1 << (9 - bit_cycle));
+  endfunction
+
+  task automatic check_outputs(input string where);
+    int t, bit_cycle;
+    logic e_hold, e_strobe, e_drdy;
+    t = edges - 2;
+    expected(t, e_hold, e_strobe, e_drdy, bit_cycle);
+    check(!$isunknown({hold, strobe_en, bits, code, drdy}), {where, ": unknown output"});
+    check(hold === e_hold, $sformatf("%s: hold, cycle %0d", where, t));
+    check(strobe_en === e_strobe, $sformatf("%s: strobe_en, cycle %0d", where, t));
+    check(drdy === e_drdy, $sformatf("%s: drdy, cycle %0d", where, t));
+    check(bits === expected_bits(bit_cycle), $sformatf("%s: bits, cycle %0d", where, t));
+    check(code === code_model, $sformatf("%s: code %0d, expected %0d", where, code, code_model));
+  endtask
+
+  // Advance the model at each falling edge
+  always @(negedge clk) begin
+    int t, bit_cycle;
+    logic e_hold, e_strobe, e_drdy;
+    if (sleep) edges = 0;
+    else if (edges < 1000000) edges++;
+    t = edges - 2;
+    expected(t, e_hold, e_strobe, e_drdy, bit_cycle);
+    if (t == 6 || (t > 16 && (t - 17) % 16 == 5)) target = next_target();
+    if (e_drdy) begin
+      code_model = target;
+      conversions++;
+    end
+    #2;
+    if (checking) begin
+      check_outputs("cycle");
+      if (e_drdy) begin
+        if (awaiting_first) begin
+          check($realtime - release_time <= 19 * PERIOD,
+                $sformatf("first drdy %0.1f ns after release", $realtime - release_time));
+          awaiting_first = 1'b0;
+        end else if (last_drdy_valid) begin
+          check($realtime - last_drdy_time == 16 * PERIOD, "drdy period is not 16 cycles");
+        end
+        last_drdy_time  = $realtime;
+        last_drdy_valid = 1'b1;
+      end
+    end
+  end
+
+  // Outputs go to their idle state as soon as PD or RST_N is asserted
+  always @(posedge sleep) begin
+    edges = 0;
+    last_drdy_valid = 1'b0;
+    if (!rst_n) code_model = 10'd0;
+    #1;
+    if (checking) check_outputs("asynchronous entry");
+  end
+
+  always @(negedge sleep) begin
+    release_time   = $realtime;
+    awaiting_first = 1'b1;
+  end
+
+  // Wait until the model reaches cycle p of a steady conversion
+  task automatic wait_phase(input int p);
+    do @(negedge clk); while (!(edges - 2 > 16 && (edges - 2 - 17) % 16 == p));
+  endtask
+
+  task automatic wait_conversions(input int count);
+    int stop;
+    stop = conversions + count;
+    while (conversions < stop) @(negedge clk);
+  endtask
+
+  // Pulse PD for a time starting at an offset into a given clock phase
+  task automatic pulse_pd(input logic high_phase, input realtime offset, input realtime width);
+    if (high_phase) @(posedge clk);
+    else @(negedge clk);
+    #(offset) pd = 1'b1;
+    #(width) pd = 1'b0;
+  endtask
+
+  initial begin
+    int count_before;
+
+    // Reset and first conversions
+    $display("reset");
+    #(3.3 * PERIOD) rst_n = 1'b1;
+    @(negedge clk);
+    #3 checking = 1'b1;
+    check_outputs("after reset");
+    wait_conversions(12);
+    $display("free-running conversions: %0d, checks %0d", conversions, checks);
+
+    // PD in every cycle of a conversion
+    for (int p = 0; p < 16; p++) begin
+      wait_phase(p);
+      #5 pd = 1'b1;
+      #(PERIOD) pd = 1'b0;
+      wait_conversions(2);
+    end
+    $display("PD in each of the 16 cycles, checks %0d", checks);
+
+    // PD pulses of whole cycles and under a cycle, on either phase
+    foreach (targets[i]) targets[i] = 10'($urandom_range(0, 1023));
+    for (int phase = 0; phase < 2; phase++) begin
+      for (int cycles = 1; cycles <= 3; cycles++) begin
+        pulse_pd(1'(phase), 4.0, cycles * PERIOD);
+        wait_conversions(2);
+      end
+      foreach (targets[i]) begin
+        if (i > 2) break;
+      end
+      pulse_pd(1'(phase), 3.0, 2.0);
+      wait_conversions(2);
+      pulse_pd(1'(phase), 7.5, 0.3);
+      wait_conversions(2);
+    end
+    $display("PD pulses, checks %0d", checks);
+
+    // Short pulses during the bit cycles
+    for (int p = 6; p < 16; p += 3) begin
+      wait_phase(p);
+      #(PERIOD / 2 + 3) pd = 1'b1;
+      #1 pd = 1'b0;
+      wait_conversions(1);
+    end
+    $display("short PD pulses in bit cycles, checks %0d", checks);
+
+    // Reset released on each clock phase
+    for (int phase = 0; phase < 2; phase++) begin
+      wait_phase(9);
+      #4 rst_n = 1'b0;
+      #(2.5 * PERIOD);
+      if (phase == 1) @(posedge clk);
+      else @(negedge clk);
+      #4 rst_n = 1'b1;
+      wait_conversions(3);
+    end
+    $display("reset release on both phases, checks %0d", checks);
+
+    // Reset during PD, and PD held across reset release
+    pd = 1'b1;
+    #(3 * PERIOD + 3) rst_n = 1'b0;
+    #(2 * PERIOD) rst_n = 1'b1;
+    #(4 * PERIOD) pd = 1'b0;
+    wait_conversions(2);
+    $display("reset inside PD, checks %0d", checks);
+
+    // Long random run
+    count_before = conversions;
+    wait_conversions(200);
+    $display("random codes: %0d conversions", conversions - count_before);
+
+    $display("conversions = %0d", conversions);
+    $display("checks = %0d", checks);
+    $display("failures = 0");
+    $finish;
+  end
+
+  // Guard against a stalled sequence
+  initial begin
+    #(200000 * PERIOD);
+    $display("failures = 1");
+    $fatal(1, "timeout");
+  end
+
+endmodule
