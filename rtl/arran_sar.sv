@@ -18,6 +18,8 @@ module arran_sar (
   localparam logic [9:0] PRESET = 10'b10_0000_0000;
 
   // Cycle numbers within a conversion
+  // Cycle 0 carries DRDY and already tracks, so a conversion samples for five
+  // cycles, or six after wake-up, then holds for one and decides for ten.
   localparam logic [3:0] LAST_SAMPLE = 4'd4;
   localparam logic [3:0] FIRST_BIT = 4'd6;
   localparam logic [3:0] LAST_BIT = 4'd15;

@@ -51,7 +51,7 @@ module tb_arran_sar;
   task automatic check(input logic ok, input string what);
     checks++;
     if (ok !== 1'b1) begin
-      $display("FAIL at %0t ns: %s (hold=%b strobe_en=%b bits=%b code=%0d drdy=%b)",
+      $display("FAIL at %0.1f ns: %s (hold=%b strobe_en=%b bits=%b code=%0d drdy=%b)",
                $realtime, what, hold, strobe_en, bits, code, drdy);
       $display("failures = 1");
       $fatal(1, "mismatch");
@@ -77,8 +77,8 @@ module tb_arran_sar;
   // Expected phase of the current cycle
   // Cycles are counted from the first falling edge at which the wake
   // synchroniser is out, so -1 and -2 are the synchroniser cycles.
-  function automatic void expected(input int t, output logic e_hold, output logic e_strobe,
-                                   output logic e_drdy, output int bit_cycle);
+  task automatic expected(input int t, output logic e_hold, output logic e_strobe,
+                          output logic e_drdy, output int bit_cycle);
     int p;
     e_drdy = 1'b0;
     bit_cycle = -1;
@@ -91,7 +91,7 @@ module tb_arran_sar;
     e_hold = (p >= 5);
     e_strobe = (p >= 6);
     if (p >= 6) bit_cycle = p - 6;
-  endfunction
+  endtask
 
   function automatic logic [9:0] expected_bits(input int bit_cycle);
     logic [9:0] mask;
@@ -105,7 +105,8 @@ module tb_arran_sar;
     logic e_hold, e_strobe, e_drdy;
     t = edges - 2;
     expected(t, e_hold, e_strobe, e_drdy, bit_cycle);
-    check(!$isunknown({hold, strobe_en, bits, code, drdy}), {where, ": unknown output"});
+    // Icarus returns a wrong $isunknown for a concatenation, so reduce instead
+    check((^{hold, strobe_en, bits, code, drdy}) !== 1'bx, {where, ": unknown output"});
     check(hold === e_hold, $sformatf("%s: hold, cycle %0d", where, t));
     check(strobe_en === e_strobe, $sformatf("%s: strobe_en, cycle %0d", where, t));
     check(drdy === e_drdy, $sformatf("%s: drdy, cycle %0d", where, t));
@@ -147,10 +148,11 @@ module tb_arran_sar;
   always @(posedge sleep) begin
     edges = 0;
     last_drdy_valid = 1'b0;
-    if (!rst_n) code_model = 10'd0;
     #1;
     if (checking) check_outputs("asynchronous entry");
   end
+
+  always @(negedge rst_n) code_model = 10'd0;
 
   always @(negedge sleep) begin
     release_time   = $realtime;
@@ -158,8 +160,12 @@ module tb_arran_sar;
   end
 
   // Wait until the model reaches cycle p of a steady conversion
+  // The model counts the edge first, so look 1 ns after it.
   task automatic wait_phase(input int p);
-    do @(negedge clk); while (!(edges - 2 > 16 && (edges - 2 - 17) % 16 == p));
+    do begin
+      @(negedge clk);
+      #1;
+    end while (!(edges - 2 > 16 && (edges - 2 - 17) % 16 == p));
   endtask
 
   task automatic wait_conversions(input int count);
@@ -169,7 +175,12 @@ module tb_arran_sar;
   endtask
 
   // Pulse PD for a time starting at an offset into a given clock phase
+  // Successive pulses land in different cycles of the conversion.
+  int pulse_skip = 0;
+
   task automatic pulse_pd(input logic high_phase, input realtime offset, input realtime width);
+    pulse_skip = (pulse_skip + 5) % 16;
+    repeat (pulse_skip) @(negedge clk);
     if (high_phase) @(posedge clk);
     else @(negedge clk);
     #(offset) pd = 1'b1;
@@ -191,21 +202,17 @@ module tb_arran_sar;
     // PD in every cycle of a conversion
     for (int p = 0; p < 16; p++) begin
       wait_phase(p);
-      #5 pd = 1'b1;
+      #4 pd = 1'b1;
       #(PERIOD) pd = 1'b0;
       wait_conversions(2);
     end
     $display("PD in each of the 16 cycles, checks %0d", checks);
 
     // PD pulses of whole cycles and under a cycle, on either phase
-    foreach (targets[i]) targets[i] = 10'($urandom_range(0, 1023));
     for (int phase = 0; phase < 2; phase++) begin
       for (int cycles = 1; cycles <= 3; cycles++) begin
         pulse_pd(1'(phase), 4.0, cycles * PERIOD);
         wait_conversions(2);
-      end
-      foreach (targets[i]) begin
-        if (i > 2) break;
       end
       pulse_pd(1'(phase), 3.0, 2.0);
       wait_conversions(2);
@@ -217,7 +224,7 @@ module tb_arran_sar;
     // Short pulses during the bit cycles
     for (int p = 6; p < 16; p += 3) begin
       wait_phase(p);
-      #(PERIOD / 2 + 3) pd = 1'b1;
+      #(PERIOD / 2 + 2) pd = 1'b1;
       #1 pd = 1'b0;
       wait_conversions(1);
     end
@@ -226,7 +233,7 @@ module tb_arran_sar;
     // Reset released on each clock phase
     for (int phase = 0; phase < 2; phase++) begin
       wait_phase(9);
-      #4 rst_n = 1'b0;
+      #3 rst_n = 1'b0;
       #(2.5 * PERIOD);
       if (phase == 1) @(posedge clk);
       else @(negedge clk);
