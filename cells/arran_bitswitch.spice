@@ -2,19 +2,19 @@
 .subckt arran_bitswitch avdd avss vref plate bit en pd params: scale=1
 
 * switch widths in um, proportional to the plate's unit count
-* MSB PMOS 6 um keeps R_on near 500 ohm at VSG = 0.8 V, ss, 0 C
-.param wp_sw = {max(0.15, floor(6.0*scale/512*100+0.5)/100)}
-* MSB NMOS 2 um sees the full VGS, so a third of the PMOS width matches it
+* MSB PMOS 8 um lets the plate settle to 1/4 LSB well inside 15.6 ns at ss, 0 C
+.param wp_sw = {max(0.15, floor(8.0*scale/512*100+0.5)/100)}
+* MSB NMOS 2 um sees the full VGS and still settles faster than the PMOS
 .param wn_sw = {max(0.15, floor(2.0*scale/512*100+0.5)/100)}
 * fingers of at most 2 um
 .param ng_p = {max(1, floor(wp_sw/2+0.999))}
 .param ng_n = {max(1, floor(wn_sw/2+0.999))}
 
-* switches; the PMOS well stays on always-on avdd
+* switches, PMOS well on always-on avdd
 xsp plate gate_p vref avdd sg13_lv_pmos w={wp_sw*1u} l=0.13u ng={ng_p}
 xsn plate gate_n avss avss sg13_lv_nmos w={wn_sw*1u} l=0.13u ng={ng_n}
 
-* input inverters; two-high stacks on the side that is off in PD
+* input inverters, stacked on the side that is off in PD
 * en = 0 in PD leaves en_b high: the NMOS pair is off
 xien_p en_b en avdd avdd sg13_lv_pmos w=0.3u l=0.13u
 xien_n1 en_b en en_m avss sg13_lv_nmos w=0.3u l=0.13u

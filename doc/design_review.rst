@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second reading of the plan and the
+specification followed. Each row gives the failing case that was shown, its severity, the fix that
+went into the plan or the design, and the test or run of this project that covers it. Where the
+part that will cover a case is not built yet, the row says so and names it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A binary bit drawn as one cap_cmim of 2^k unit areas loses the perimeter term of the
+       missing edges, about 9% on the MSB, a -1.8 LSB step at mid-scale.
+     - Blocks code_error
+     - Bit k is 2^k instances of one 1.14 um unit and C_T is one more, typed out by
+       ``cells/make_cdac.py``.
+     - ``dc`` at tt, ss_cold and ff_hot (cap corners wcs and bcs). The model's test of unit counts
+       read from the netlist is not yet written; it comes with the model.
+   * - R2
+     - With PD reaching the bias only through the synchroniser, the bias had 250 ns before the
+       first MSB strobe, against its own 300 ns start-up budget.
+     - Blocks wakeup
+     - PD drives the analog gating directly through ``arran_pdbuf``, and the first sample after
+       PD lasts 6 cycles.
+     - ``wake`` at every corner, which also prints ``bias_start_ns``, and ``bias``.
+   * - R3
+     - Gating the whole analog rail turns the PMOS switches on in PD and joins VREF to VIN.
+     - Blocks pd_current
+     - Only the bias, preamp, latch and strobe buffer are gated. Switch drivers and PMOS wells
+       stay on AVDD, with pd_a holding every switch off.
+     - ``pd`` at ff_hot with CLK running and VIN at mid-scale, and the leakage tables in
+       ``doc/design_notes.md``.
+   * - R4
+     - Controller levels below AVDD leave PMOS gates partly on.
+     - Blocks pd_current
+     - DVDD and AVDD are one supply on separate pins. Bridges take their levels from ``{dvdd}``
+       and drive a DVDD inverter (``arran_outinv``) in front of every analog input.
+     - ``pd`` at ff_hot. The bridge settings in ``benches/controller.inc`` were read.
+   * - R5
+     - PD or reset in mid-conversion flags a code read from a dead comparator, or leaves the
+       sequence in an illegal state.
+     - Blocks wakeup
+     - PD and RST_N synchronisers as in the second review's case 1 below.
+     - ``make rtl-test`` (PD in every cycle of a conversion, short PD pulses, RST_N released on
+       each CLK phase) and ``reset``.
+   * - R6
+     - A tail current that rises with temperature empties the preamp's headroom at 100 C and
+       1.08 V.
+     - Costs margin
+     - The preamp budget holds at 1.08 V at 0 C and at 100 C.
+     - Not yet: the crossing run at ff, 100 C, 1.08 V is recorded when the corners are closed.
+   * - R7
+     - A 4 um^2 input pair gives even odds of failing the offset row on a 30-sample estimate.
+     - Likely fails offset
+     - Total sigma of 2.96 mV or less, with pairs of at least 10 um^2 each.
+     - ``offset``, 30 samples at three corners. The 200-sample make target is not yet written.
+   * - R8
+     - The SNDR budget was 2 dB optimistic, and a sampler sized only to settle spreads its
+       delay by 18 ns over the swing.
+     - Costs margin
+     - Budget restated at 55.5 dB, comparator noise of 0.3 mV or less, sampler spread of 2 ns or
+       less at ss_cold.
+     - ``noise`` at every corner and the sampler block bench. The model's SNDR is not yet built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PD reached the controller only through two flops clocked on CLK. PD asserted just after
+       the strobe of bit 1 let DRDY rise with bits read from a dead comparator, and a PD pulse
+       between two edges was never seen.
+     - Blocks wakeup
+     - Both synchroniser flops are set asynchronously by PD and released on CLK. Their output
+       resets the conversion state and DRDY asynchronously.
+     - ``make rtl-test``: PD asserted in each of the 16 cycles, and pulses of 1 to 3 cycles and
+       shorter than a cycle on both phases.
+   * - 2
+     - VIN at mid-scale hides a late MSB decision, since dropping the MSB there costs 1 LSB. At
+       0.6 V the same fault costs 257 LSB and a whole conversion.
+     - Blocks wakeup
+     - The wake bench releases PD six times: mid-scale on both CLK phases, 25% and 75% of VREF,
+       and 16 LSB either side of mid-scale. It reports the worst case.
+     - ``wake`` at every corner, and ``tests/test_wake.py``.
+   * - 3
+     - No block owned the order of the hold phases, so a routed controller's skew could close a
+       bit switch before the top switch opened.
+     - Blocks code_error
+     - The controller sends one registered hold signal with the bits already preset. The
+       transistor sequencer ``arran_sequencer`` opens the top switch, then the VIN gates, then
+       closes the bit switches, each step waiting for the previous gate to turn off.
+     - ``benches/blocks/sequencer.sp`` (non-overlap gaps at three corners) and ``dc``.
