@@ -1,12 +1,12 @@
 * Arran strobe gate
 .subckt arran_clkgate avdd avss clk strobe_en pd strobe
 
-* local pd inverse, PMOS pair off in PD
+* local pd inverse, minimum size, PMOS pair off in PD
 xpb_p1 pb_m pd avdd avdd sg13_lv_pmos w=0.3u l=0.13u
 xpb_p2 pd_n pd pb_m avdd sg13_lv_pmos w=0.3u l=0.13u
 xpb_n pd_n pd avss avss sg13_lv_nmos w=0.15u l=0.13u
 
-* NAND of clk, strobe_en and pd_n
+* NAND of clk, strobe_en and pd_n, sized for the 7 um strobe driver (0.6 ns clk to strobe at ss, 0 C)
 * pd_n sits next to the output and clk next to avss: in PD the output stays high and
 * clk only swings the bottom node, which draws nothing from avdd.
 xna_p1 strobe_n clk avdd avdd sg13_lv_pmos w=0.6u l=0.13u

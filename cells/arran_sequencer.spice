@@ -1,7 +1,7 @@
 * Arran hold sequencer
 .subckt arran_sequencer avdd avss hold pd top_on top_on_b samp samp_b en
 
-* hold inverse
+* hold inverse, minimum size for two gate loads
 xhb_p hold_b hold avdd avdd sg13_lv_pmos w=0.3u l=0.13u
 xhb_n hold_b hold avss avss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -25,7 +25,7 @@ xtp_n1 top_pre hold avss avss sg13_lv_nmos w=0.15u l=0.13u
 xtp_n2 top_pre pd avss avss sg13_lv_nmos w=0.15u l=0.13u
 xtp_n3 top_pre en_slow avss avss sg13_lv_nmos w=1u l=0.13u
 
-* top switch drivers
+* top switch drivers for 2 um and 8 um gates (about 5 fF and 15 fF, estimated)
 * top_on is made from top_on_b, so it is always the later edge and the VIN gates wait for it.
 * top_on_b is high in PD: its NMOS pair is off
 xtb_p top_on_b top_pre avdd avdd sg13_lv_pmos w=0.6u l=0.13u
@@ -36,13 +36,14 @@ xto_p1 to_m top_on_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u
 xto_p2 top_on top_on_b to_m avdd sg13_lv_pmos w=0.6u l=0.13u
 xto_n top_on top_on_b avss avss sg13_lv_nmos w=0.3u l=0.13u
 
-* top switch off during hold
+* top switch off during hold, minimum size apart from the feedback NMOS
 xtx_p1 tx_1 hold_b avdd avdd sg13_lv_pmos w=0.3u l=0.13u
 xtx_p2 top_off top_on tx_1 avdd sg13_lv_pmos w=0.3u l=0.13u
 xtx_n1 top_off hold_b avss avss sg13_lv_nmos w=0.15u l=0.13u
 xtx_n2 top_off top_on avss avss sg13_lv_nmos w=1u l=0.13u
 
 * VIN gate request: no pd, en low, and not (hold with the top switch off)
+* Sized as the top switch request, its load is the samp_b driver (about 4 um of gate).
 xsp_p1 sp_1 pd avdd avdd sg13_lv_pmos w=0.3u l=0.13u
 xsp_p2 sp_2 en_slow sp_1 avdd sg13_lv_pmos w=0.3u l=0.13u
 xsp_p3 samp_pre top_off sp_2 avdd sg13_lv_pmos w=0.3u l=0.13u
@@ -60,7 +61,7 @@ xsa_p1 sa_m samp_b avdd avdd sg13_lv_pmos w=1.5u l=0.13u
 xsa_p2 samp samp_b sa_m avdd sg13_lv_pmos w=1.5u l=0.13u
 xsa_n samp samp_b avss avss sg13_lv_nmos w=0.6u l=0.13u
 
-* bit switch enable request: hold, no pd, samp already low
+* bit switch enable request: hold, no pd, samp already low, sized as the others
 xep_p1 ep_1 hold_b avdd avdd sg13_lv_pmos w=0.3u l=0.13u
 xep_p2 ep_2 pd ep_1 avdd sg13_lv_pmos w=0.3u l=0.13u
 xep_p3 en_pre samp ep_2 avdd sg13_lv_pmos w=0.3u l=0.13u

@@ -26,6 +26,22 @@ xst avdd 0 vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt on off on off arran_samp
 xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt arran_cdac
 ctop_w top 0 25f
 
+* hold entry at VIN = 0.2 V and 0.6 V: top switch opens at 400 ns, VIN gates 2 ns later
+vton ton 0 pwl(0 {vdd} 400n {vdd} 400.5n 0)
+vtonb tonb 0 pwl(0 0 400n 0 400.5n {vdd})
+vsp sp 0 pwl(0 {vdd} 402n {vdd} 402.5n 0)
+vspb spb 0 pwl(0 0 402n 0 402.5n {vdd})
+vinlo srclo 0 0.2
+rinlo srclo vinlo 1k
+xslo avdd 0 vinlo vcm toplo q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qt ton tonb sp spb arran_sampler
+xdlo toplo q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qt arran_cdac
+ctoplo toplo 0 45f
+vinhi srchi 0 0.6
+rinhi srchi vinhi 1k
+xshi avdd 0 vinhi vcm tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt ton tonb sp spb arran_sampler
+xdhi tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt arran_cdac
+ctophi tophi 0 45f
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -54,5 +70,21 @@ meas tran err_rise find err at=260n
 meas tran err_fall find err at=550n
 let track_error_lsb = max(abs(err_rise), abs(err_fall))/v(lsb)[0]
 echo "track_error_lsb = $&track_error_lsb"
+
+* charge left on top by the top switch, referred to the input
+* Measure just before the VIN gates open. From then on top floats, so their injection moves
+* the plates but not the charge on top (with Cpar on top the sum below would misread that).
+let qlo = (512*v(q9) + 256*v(q8) + 128*v(q7) + 64*v(q6) + 32*v(q5) + 16*v(q4) + 8*v(q3) + 4*v(q2) + 2*v(q1) + v(q0) + v(qt))/1024 - v(toplo)
+let qhi = (512*v(r9) + 256*v(r8) + 128*v(r7) + 64*v(r6) + 32*v(r5) + 16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0) + v(rt))/1024 - v(tophi)
+meas tran qlo_before find qlo at=399n
+meas tran qlo_after find qlo at=401.9n
+meas tran qhi_before find qhi at=399n
+meas tran qhi_after find qhi at=401.9n
+let inject_lo_mv = (qlo_after - qlo_before)*1e3
+let inject_hi_mv = (qhi_after - qhi_before)*1e3
+let inject_spread_uv = abs(inject_hi_mv - inject_lo_mv)*1e3
+echo "inject_lo_mv = $&inject_lo_mv"
+echo "inject_hi_mv = $&inject_hi_mv"
+echo "inject_spread_uv = $&inject_spread_uv"
 .endc
 .end
