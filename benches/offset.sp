@@ -7,6 +7,8 @@
 vavdd avdd 0 {vdd}
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
+* estimated VCM bus wire, as in the converter
+cvcm vcm 0 20f
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 
@@ -23,7 +25,8 @@ ctop top 0 2.2p
 xcmp avdd 0 vcm top clk pd pd_b out arran_comparator
 cout out 0 10f
 
-.option method=gear reltol=1e-4
+* a decision left at the trip point stalls the time step at ss_cold without the shunt
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 echo "offset: top plate ramps 60 mV up and down at 0.4 mV a strobe"

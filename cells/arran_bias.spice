@@ -28,7 +28,7 @@ xsu_pd vs pd avss avss sg13_lv_nmos w=0.3u l=0.13u
 * start-up injector: pulls the PMOS gates down into nbias, small since any current starts the loop
 xsu pg vs nbias avss sg13_lv_nmos w=0.5u l=0.13u
 
-* power-down: PMOS gates to avdd, nbias to ground, each settling within 10 ns
+* power-down: PMOS gates to avdd, nbias to ground
 * minimum length, so off-state leakage stays small in operation
 xpd_p pg pd_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 xpd_n nbias pd avss avss sg13_lv_nmos w=0.5u l=0.13u

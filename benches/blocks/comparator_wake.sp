@@ -6,6 +6,8 @@
 vavdd avdd 0 {vdd}
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
+* estimated VCM bus wire, as in the converter
+cvcm vcm 0 20f
 
 * PD released at tpd; pd_b from an inverter as the power-down buffer makes it
 vpd pd_src 0 pulse({vdd} 0 {tpd} 0.5n 0.5n 10u 20u)

@@ -6,6 +6,8 @@
 vavdd avdd 0 {vdd}
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
+* estimated VCM bus wire, as in the converter
+cvcm vcm 0 20f
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 
