@@ -30,7 +30,8 @@ cout out 0 10f
 .control
 set num_threads=1
 echo "offset: top plate ramps 60 mV up and down at 0.4 mV a strobe"
-tran 0.5n 19.5u
+* cap the step, since a decision near the trip point stalls the step control at ss_cold
+tran 0.5n 19.5u 0 0.2n
 meas tran vsup avg v(avdd) from=0 to=10n
 let vhalf = vsup/2
 

@@ -13,13 +13,16 @@ from model.wake import releases, settle_time, wake_times, worst_wake  # noqa: E4
 
 BIAS_NODE = "xdut.xcmp.nbias"
 
+# strobe kicks on the bias line last one or two record steps
+KICK_WINDOW = 20e-9
+
 
 def measure(record, supply, vref):
     cases = wake_times(record, supply)
     spans = releases(record, supply)
 
     # bias node settling to 2% within each awake span
-    starts = [settle_time(record["time"], record[BIAS_NODE], release, end)
+    starts = [settle_time(record["time"], record[BIAS_NODE], release, end, window=KICK_WINDOW)
               for release, end in spans]
 
     # the settled code against the held input, to show the converter is live

@@ -45,17 +45,28 @@ def wake_times(record, supply, tolerance=1):
     return results
 
 
-def settle_time(time, values, start, end, share=0.02):
-    """Time after start until values stay within share of their value at end."""
+def settle_time(time, values, start, end, share=0.02, window=0.0):
+    """Time after start until values stay within share of their value at end.
+
+    With a window, each value is first averaged over the window before it, so that a kick
+    shorter than the window (a strobe coupling into a bias line) is not taken as unsettled.
+    """
     if not time[0] <= start < end <= time[-1]:
         raise WaveformError("settling window lies outside the record")
-    window = [(instant, value) for instant, value in zip(time, values) if start <= instant <= end]
-    final = window[-1][1]
+    points = [(instant, value) for instant, value in zip(time, values) if start <= instant <= end]
+
+    # average over the window behind each point
+    averaged = []
+    for index, (instant, _) in enumerate(points):
+        group = [value for moment, value in points[:index + 1] if moment >= instant - window]
+        averaged.append((instant, sum(group) / len(group)))
+
+    final = averaged[-1][1]
     if final == 0:
         raise WaveformError("settled value is zero, so no relative band can be drawn")
     band = abs(final) * share
     last_outside = start
-    for instant, value in window:
+    for instant, value in averaged:
         if abs(value - final) > band:
             last_outside = instant
     return last_outside - start

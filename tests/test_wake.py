@@ -64,3 +64,18 @@ def test_settle_time_of_an_exponential():
 def test_settle_time_outside_record_fails():
     with pytest.raises(WaveformError):
         settle_time([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+def test_short_kick_is_averaged_away():
+    time = [index * 5e-9 for index in range(401)]
+    values = [0.0 if t < 100e-9 else 0.36 for t in time]
+    values[300] += 0.009
+    assert settle_time(time, values, 50e-9, 2e-6) == pytest.approx(1.45e-6, abs=1e-9)
+    assert settle_time(time, values, 50e-9, 2e-6, window=20e-9) == pytest.approx(65e-9, abs=1e-9)
+
+
+def test_long_excursion_still_counts():
+    time = [index * 5e-9 for index in range(401)]
+    values = [0.36 if t < 1.0e-6 or t >= 1.2e-6 else 0.30 for t in time]
+    values = [0.0 if t < 100e-9 else value for t, value in zip(time, values)]
+    assert settle_time(time, values, 50e-9, 2e-6, window=20e-9) == pytest.approx(1.165e-6, abs=1e-9)
