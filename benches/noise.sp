@@ -22,6 +22,13 @@ xlat avdd 0 outp outn 0 out arran_latch
 set num_threads=1
 echo "noise: an estimate from .noise, preamp with the latch as load"
 
+* preamp headroom at the operating point
+op
+let outcm_v = (v(outp) + v(outn))/2
+let pair_vds_v = outcm_v - v(xpre.tail)
+echo "preamp_outcm_v = $&outcm_v"
+echo "preamp_pair_vds_v = $&pair_vds_v"
+
 * low-frequency gain from the top plate to the preamp output
 ac dec 10 1k 10g
 let gain = mag(v(outp) - v(outn))

@@ -9,6 +9,8 @@ vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
 * estimated VCM bus wire, as in the converter
 cvcm vcm 0 20f
+* the VCM decoupling of arran_analog
+xcvcm vcm 0 cap_cmim w=36.5u l=36.5u
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 
@@ -25,13 +27,13 @@ ctop top 0 2.2p
 xcmp avdd 0 vcm top clk pd pd_b out arran_comparator
 cout out 0 10f
 
-* a decision left at the trip point stalls the time step at ss_cold without the shunt
-.option method=gear reltol=1e-4 rshunt=1e12
+* The shunt, the looser current and voltage tolerances (100 pA, 10 uV, far below the 0.4 mV
+* step) and the 0.1 ns step cap keep the time step from stalling at ss_cold in some samples.
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
 .control
 set num_threads=1
 echo "offset: top plate ramps 60 mV up and down at 0.4 mV a strobe"
-* cap the step, since a decision near the trip point stalls the step control at ss_cold
-tran 0.5n 19.5u 0 0.2n
+tran 0.5n 19.5u 0 0.1n
 meas tran vsup avg v(avdd) from=0 to=10n
 let vhalf = vsup/2
 

@@ -32,6 +32,10 @@ xbst avdd avss vref pt avss en pd_a arran_bitswitch scale=1
 * comparator core, VCM on the reference side
 xcmp avdd avss vcm top strobe pd_a pd_b cmp arran_comparator
 
+* VCM decoupling, about 2 pF of cap_cmim at the comparator's reference input
+* Without it the pin's 10 ohm and the bus's 20 fF leave the reference input open to latch kickback.
+xcvcm vcm avss cap_cmim w=36.5u l=36.5u
+
 * estimated wire loads
 * array to comparator input, about 150 um of Metal2
 ctop_w top avss 25f

@@ -63,3 +63,34 @@ The total is 88.8 nA from AVDD, and -0.18 nA and -0.14 nA from VREF and VCM. The
 take about 48 nA, the sequencer 18 nA, the strobe gate 7 nA and the PD buffer 3 nA, and junction
 and gate leakage make up the rest. In PD the plates float at 0.03 to 0.18 V and the top plate at
 1.06 V.
+
+## Comparator core
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The NAND output latch repeated the last decision at inputs up to about 1 mV | The NAND latch loaded the StrongARM's two outputs unequally, depending on the state it held | Minimum-size inverters buffer both StrongARM outputs ahead of a NOR SR latch |
+| About 100 uA in PD from the output latch | The symmetric SR latch left the operating point at mid-rail and stayed there with the strobe held low | One NOR pull-down is twice its twin's width, so the latch starts at a rail (checked at all three corners) |
+| About 500 nA of PD leakage with 0.5 um bias and tail NMOS | Longer sg13_lv NMOS have a lower threshold, and a stacked tail still leaked about 6.6 nA/um | Bias and tail NMOS at L = 0.13 um, with wide stacked devices: 94.7 nA for the core at ff_hot |
+| The noise estimate read 5 mV | `onoise_total` is already rms unless `sqrnoise` is set, and its square root had been taken | It is used directly |
+| The offset bench stopped with "timestep too small" at node vcm in 1 to 3 of 30 mismatch samples at ss_cold | The VCM pin's 10 ohm and the bus's 20 fF made a 0.2 ps node that took the latch's kickback straight onto the comparator's reference input, and the step control stalled there | About 2 pF of cap_cmim decouples VCM in arran_analog, and the offset bench carries it too, with tolerances of 100 pA and 10 uV (`abstol`, `vntol`). Each measure alone left some samples failing: a 0.2 ns step cap, the looser tolerances, trap integration, gmin of 1e-10, reltol of 1e-3 and the decoupling |
+| The wake bench reported a bias start-up of 1577 ns at ff_hot although every code was right | Strobe kicks of about 9 mV on nbias, one record step long, fell outside the 2% band | The reader averages nbias over 20 ns before applying the band |
+
+The preamp's gain is 5.0 to 6.3, below the plan's 8. Its pair runs at an Id/gm of about 49 mV,
+and more gain would take the output common mode below 0.6 V at ff, 100 C and 1.08 V. The headroom
+was kept, and the offset and noise figures still meet their rows. The bias current is 23.6 uA at
+ff_hot, above the plan's 10 to 20 uA.
+
+### Power-down leakage of the comparator core, ff_hot
+
+From `benches/blocks/comparator_pd.sp` at ff_hot, a transient read 2 us into PD.
+
+| Device | VDS in PD | Leakage |
+|---|---|---|
+| bias NMOS stack, 32/0.13 um, both off | 1.32 V (middle node 0.061 V) | 28.7 nA |
+| bias start-up injector, off | 1.32 V | 1.45 nA |
+| bias PMOS, 4/1 um, off | 1.32 V | 1.03 nA |
+| preamp tail stack, 48/0.13 um, both off | 0.72 V (middle node 0.048 V) | 38.6 nA |
+| latch tail stack, 4 um, strobe low | 1.23 V | 3.6 nA |
+| latch buffers, NOR latch and output inverters, one off device each | 1.32 V | 24.2 nA in all |
+
+The core leaks 94.7 nA in all (bias 31.7 nA, preamp 38.7 nA, latch 24.2 nA).
