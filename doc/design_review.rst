@@ -58,7 +58,9 @@ First review
        1.08 V.
      - Costs margin
      - The preamp budget holds at 1.08 V at 0 C and at 100 C.
-     - Not yet: the crossing run at ff, 100 C, 1.08 V is recorded when the corners are closed.
+     - ``noise`` prints the preamp's output common mode and pair VDS. Run once outside CI with
+       ``signoff sim signoff/arran.toml noise --corner ff_hot --at vdd=1.08``: 0.625 V and
+       0.198 V. At ss, 100 C, 1.08 V (``--corner ss_cold --at temp=100``): 0.735 V and 0.364 V.
    * - R7
      - A 4 um^2 input pair gives even odds of failing the offset row on a 30-sample estimate.
      - Likely fails offset

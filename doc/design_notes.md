@@ -94,3 +94,16 @@ From `benches/blocks/comparator_pd.sp` at ff_hot, a transient read 2 us into PD.
 | latch buffers, NOR latch and output inverters, one off device each | 1.32 V | 24.2 nA in all |
 
 The core leaks 94.7 nA in all (bias 31.7 nA, preamp 38.7 nA, latch 24.2 nA).
+
+## Whole converter
+
+In power-down at ff_hot the whole converter draws 184 nA from AVDD, and -0.18 nA and -0.12 nA
+from VREF and VCM (`signoff sim signoff/arran.toml pd --corner ff_hot`, CLK running, VIN at
+mid-scale, mean from 3 us to 4 us). This is the array side (89 nA) plus the comparator core
+(95 nA), so the blocks' own leakage tables account for it.
+
+The code error at ss_cold is 0.867 LSB (`dc`, ss_cold) although the transfer is nearly ideal.
+The offset there is -0.98 LSB and the gain error -0.10%, so the code transitions lie close to the
+code centres that the DC set uses, and a drift of 0.1 LSB across the range flips the top two codes.
+A converter with no nonlinearity at all can show up to 1 LSB on this figure when its offset falls
+half-way between codes, so the margin at this corner is small.
