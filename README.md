@@ -79,7 +79,9 @@ tt`) takes:
 
 The whole `signoff run signoff/arran.toml` took 31 min 43 s of wall time (203 CPU-minutes), over
 the 30-minute aim for CI. The 90 offset samples take more than half of the CPU time.
-CI_TIME_LINE
+The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 33 min 12 s of wall
+time (its `signoff run` 32 min 51 s of that), also over the 30-minute aim; it passed, ending
+SIGNOFF OPEN with the same figures as above.
 
 ## Building and testing
 
