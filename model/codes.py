@@ -1,6 +1,6 @@
 """Output codes of the converter read from a simulation record"""
 
-from model.waveform import WaveformError, edges, value_at
+from model.waveform import WaveformError, edges, pulses, value_at
 
 BITS = 10
 
@@ -21,12 +21,8 @@ def logic_level(value, supply):
 def read_codes(record, supply):
     """List (drdy rising edge, code) for every complete ready pulse in the record."""
     time = record["time"]
-    rises = edges(time, record["drdy"], 0.5 * supply, rising=True)
-    falls = edges(time, record["drdy"], 0.5 * supply, rising=False)
-
     conversions = []
-    for rise in rises:
-        fall = next((instant for instant in falls if instant > rise), None)
+    for rise, fall in pulses(time, record["drdy"], 0.5 * supply, rising=True):
         if fall is None:
             continue
 

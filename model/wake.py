@@ -1,19 +1,14 @@
 """Wake-up time from power-down release to the first good code"""
 
 from model.codes import read_codes
-from model.waveform import WaveformError, edges
+from model.waveform import WaveformError, pulses
 
 
 def releases(record, supply):
     """Falling PD edges, each with the instant PD next rises (or the record's end)."""
     time = record["time"]
-    falls = edges(time, record["pd"], 0.5 * supply, rising=False)
-    rises = edges(time, record["pd"], 0.5 * supply, rising=True)
-    spans = []
-    for fall in falls:
-        end = next((instant for instant in rises if instant > fall), time[-1])
-        spans.append((fall, end))
-    return spans
+    spans = pulses(time, record["pd"], 0.5 * supply, rising=False)
+    return [(fall, time[-1] if end is None else end) for fall, end in spans]
 
 
 def wake_after(release, conversions, tolerance=1):

@@ -75,3 +75,13 @@ def edges(time, values, threshold, rising=True):
             share = (threshold - before) / (after - before)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
+
+
+def pulses(time, values, threshold, rising=True):
+    """(start, end) of each pulse that begins with a crossing in the given direction.
+
+    end is the next crossing the other way, or None where the record ends first.
+    """
+    starts = edges(time, values, threshold, rising)
+    ends = edges(time, values, threshold, not rising)
+    return [(start, next((instant for instant in ends if instant > start), None)) for start in starts]
