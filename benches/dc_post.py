@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """DC transfer figures from the dc and dc2 records"""
 
-import os
 import pathlib
 import sys
 
@@ -9,20 +8,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model.codes import bit_names, read_codes, sampled_inputs  # noqa: E402
 from model.dcset import dc_inputs  # noqa: E402
 from model.linearity import code_error, ideal_code, offset_and_gain  # noqa: E402
+from model.run import record_folder, setting  # noqa: E402
 from model.waveform import WaveformError, read_wrdata  # noqa: E402
 
 # sampled levels must sit on the set's code centres
 INPUT_TOLERANCE = 1e-6
-
-
-def environment_float(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise WaveformError(f"{name} is not set")
-    try:
-        return float(text)
-    except ValueError as error:
-        raise WaveformError(f"{name} is not a number: {text!r}") from error
 
 
 def measure(record, supply, vref):
@@ -49,10 +39,9 @@ def measure(record, supply, vref):
 def main():
     name = sys.argv[1] if len(sys.argv) > 1 else "dc.txt"
     try:
-        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-        supply = environment_float("SIGNOFF_DVDD")
-        vref = environment_float("SIGNOFF_VREF")
-        record = read_wrdata(folder / name, required=["vsrc", "hold", "drdy", *bit_names()])
+        supply = setting("SIGNOFF_DVDD")
+        vref = setting("SIGNOFF_VREF")
+        record = read_wrdata(record_folder() / name, required=["vsrc", "hold", "drdy", *bit_names()])
         codes, error, offset, gain = measure(record, supply, vref)
     except WaveformError as error:
         print(f"dc_post: {error}", file=sys.stderr)

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Wake-up figures from the wake record"""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model.codes import bit_names, sampled_inputs  # noqa: E402
 from model.linearity import ideal_code  # noqa: E402
+from model.run import record_folder, setting  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 from model.wake import releases, settle_time, wake_times, worst_wake  # noqa: E402
 
@@ -36,10 +36,9 @@ def measure(record, supply, vref):
 
 def main():
     try:
-        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-        supply = float(os.environ["SIGNOFF_DVDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-        record = read_wrdata(folder / "wake.txt",
+        supply = setting("SIGNOFF_DVDD")
+        vref = setting("SIGNOFF_VREF")
+        record = read_wrdata(record_folder() / "wake.txt",
                              required=["vsrc", "pd", "hold", "drdy", BIAS_NODE, *bit_names()])
         cases, starts, inputs, settled_errors = measure(record, supply, vref)
     except (KeyError, ValueError) as error:

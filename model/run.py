@@ -1,0 +1,22 @@
+"""What a sign-off run hands a bench's post script: its folder and the corner's settings"""
+
+import os
+import pathlib
+
+from model.waveform import WaveformError
+
+
+def record_folder():
+    """The bench's run folder, or the current one outside a run."""
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def setting(name):
+    """A corner setting such as SIGNOFF_DVDD as a number; unset or garbled fails."""
+    text = os.environ.get(name)
+    if text is None:
+        raise WaveformError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError as error:
+        raise WaveformError(f"{name} is not a number: {text!r}") from error
