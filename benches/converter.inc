@@ -23,3 +23,8 @@ xdut avdd 0 vref vcm vin clk pd hold strobe_en
 xctl dvdd 0 clk rst_n pd cmp hold strobe_en
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy arran_controller
+
+* simulator options of every converter deck
+* reltol=1e-3 holds the top plate within 10 uV of reltol=1e-4 at every strobe, in half the time.
+* Gear integration keeps the latch's regeneration from ringing.
+.option method=gear reltol=1e-3

@@ -1,5 +1,6 @@
 * Arran DC transfer at 2 MS/s
-.param tclk=31.25n tconv={16*tclk} tfirst={3.5*tclk}
+* VIN steps a quarter cycle clear of every CLK edge, so no two sources set the same breakpoint.
+.param tclk=31.25n tconv={16*tclk} tfirst={3.75*tclk}
 .include converter.inc
 .include dc_input.inc
 
@@ -8,7 +9,6 @@ vclk clk_src 0 pulse(0 {dvdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vrst rst_src 0 pwl(0 0 {1.6*tclk} 0 {1.6*tclk+0.5n} {dvdd})
 vpd pd_src 0 0
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 2.5n 8.3u

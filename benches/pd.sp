@@ -10,7 +10,6 @@ vsrc vsrc 0 {512.5*vref/1024}
 * one conversion, then power-down from 1.5 us
 vpd pd_src 0 pwl(0 0 1.5u 0 {1.5u+0.5n} {dvdd})
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 5n 4u

@@ -39,6 +39,21 @@ xcvcm vcm avss cap_cmim w=36.5u l=36.5u
 * estimated wire loads
 * array to comparator input, about 150 um of Metal2
 ctop_w top avss 25f
+* top plates, TopMetal1 straps over the 100 um array
+ctop_a top avss 30f
+* bit plates to substrate, estimated from the kit's Metal5 extraction figures
+* Each unit adds about 0.3 fF (a 2.3 um Metal5 plate) and each plate's own wiring about 5 fF.
+cp9_w p9 avss 159f
+cp8_w p8 avss 82f
+cp7_w p7 avss 43f
+cp6_w p6 avss 24f
+cp5_w p5 avss 15f
+cp4_w p4 avss 10f
+cp3_w p3 avss 7.4f
+cp2_w p2 avss 6.2f
+cp1_w p1 avss 5.6f
+cp0_w p0 avss 5.3f
+cpt_w pt avss 5.3f
 * VIN, VREF and VCM buses along the array
 cvin_w vin avss 40f
 cvref_w vref avss 40f

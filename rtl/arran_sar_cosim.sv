@@ -23,4 +23,11 @@ module arran_sar_cosim (
   // Invert the switch controls; the bench's DVDD inverters restore them
   assign dout = {drdy, code, ~bits, ~strobe_en, ~hold};
 
+  // Print each code as it becomes ready
+  // The flush lets a reader of the simulator's output see the code at once.
+  always @(posedge drdy) begin
+    $display("arran_sar: code %0d ready", code);
+    $fflush();
+  end
+
 endmodule
