@@ -23,11 +23,9 @@ xinv_rn pd_b_r pd_r 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xinv_sp pd_b_s pd_s avdd_s avdd_s sg13_lv_pmos w=1u l=0.13u
 xinv_sn pd_b_s pd_s 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-* bias under test, loaded by the preamp tail
-xbias_r bias_r 0 pd_r pd_b_r nbias_r arran_bias
-xpre_r avdd_r 0 vcm vcm outp_r outn_r nbias_r arran_preamp
-xbias_s bias_s 0 pd_s pd_b_s nbias_s arran_bias
-xpre_s avdd_s 0 vcm vcm outp_s outn_s nbias_s arran_preamp
+* the whole core with the strobe held low, so the supply current is the bias and preamp tail
+xcmp_r bias_r 0 vcm vcm 0 pd_r pd_b_r out_r arran_comparator
+xcmp_s bias_s 0 vcm vcm 0 pd_s pd_b_s out_s arran_comparator
 
 .option method=gear reltol=1e-4
 .control
@@ -47,17 +45,17 @@ let t_s = (vecmax(time*out_s) - 1.1u)*1e9
 let t_r = t_r*(t_r gt 0)
 let t_s = t_s*(t_s gt 0)
 
-* a bias that settles under 2 uA never started: report the whole span
+* a core that settles under 2 uA never started: report the whole span
 let span_ns = 2000
 let t_r = (ifin_r gt 2e-6)*t_r + (ifin_r le 2e-6)*span_ns
 let t_s = (ifin_s gt 2e-6)*t_s + (ifin_s le 2e-6)*span_ns
 let startup_release_ns = t_r
 let startup_ramp_ns = t_s
 let startup_ns = (t_r gt t_s)*t_r + (t_r le t_s)*t_s
-let ibias_ua = ifin_r*1e6
+let icore_ua = ifin_r*1e6
 echo "startup_release_ns = $&startup_release_ns"
 echo "startup_ramp_ns = $&startup_ramp_ns"
 echo "startup_ns = $&startup_ns"
-echo "ibias_ua = $&ibias_ua"
+echo "icore_ua = $&icore_ua"
 .endc
 .end

@@ -32,7 +32,4 @@ xsu pg vs nbias avss sg13_lv_nmos w=0.5u l=0.13u
 * minimum length, so off-state leakage stays small in operation
 xpd_p pg pd_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 xpd_n nbias pd avss avss sg13_lv_nmos w=0.5u l=0.13u
-
-* estimated wire load: nbias to the preamp tail, about 30 um of Metal1
-cw_nbias nbias avss 3f
 .ends arran_bias

@@ -14,8 +14,4 @@ xr2 avdd outp avss rppd w=1u l=60u b=0
 * the stack keeps two off devices in series when nbias is grounded in power-down
 xt1 tail nbias tm avss sg13_lv_nmos w=48u l=0.13u ng=12
 xt2 tm nbias avss avss sg13_lv_nmos w=48u l=0.13u ng=12
-
-* estimated wire loads: outputs to the latch, about 20 um of Metal2 each
-cw_outp outp avss 2f
-cw_outn outn avss 2f
 .ends arran_preamp
