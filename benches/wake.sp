@@ -1,5 +1,5 @@
 * Arran wake-up from power-down
-.param tclk=62.5n tcase={54*tclk} tasleep={16*tclk} tstart={4*tclk}
+.param tclk=62.5n tcase={70*tclk} tasleep={16*tclk} tstart={4*tclk}
 .param lsb={vref/1024}
 .include converter.inc
 
@@ -9,6 +9,8 @@ vrst rst_src 0 pwl(0 0 {1.6*tclk} 0 {1.6*tclk+0.5n} {dvdd})
 
 * six releases, each after 1 us asleep, alternately in the high and low CLK phase
 * PD starts low so that the operating point sees driven plates
+* Each release is followed by three conversions. The third starts sampling 2.14 to 2.17 us after
+* the release and gives the reference code. Its DRDY falls 1.5 cycles or more before PD rises.
 vpd pd_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+0.5n} {dvdd}
 + {tstart+0*tcase+tasleep+0.25*tclk} {dvdd} {tstart+0*tcase+tasleep+0.25*tclk+0.5n} 0
 + {tstart+1*tcase} 0 {tstart+1*tcase+0.5n} {dvdd}
@@ -29,10 +31,9 @@ vsrc vsrc 0 pwl(0 {512.5*lsb}
 + {tstart+4*tcase+tclk} {768.5*lsb} {tstart+4*tcase+tclk+1n} {496.5*lsb}
 + {tstart+5*tcase+tclk} {496.5*lsb} {tstart+5*tcase+tclk+1n} {528.5*lsb})
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 5n 20.5u
+tran 5n 26.5u
 
 * record for the wake-up reader
 linearize v(vsrc) v(pd) v(hold) v(drdy) v(xdut.xcmp.nbias) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -1,0 +1,160 @@
+# Corner crossings
+
+The locked corners pair slow transistors with cold and the low supply, and fast transistors with
+hot and the high supply. The specification's ranges (1.08 to 1.32 V, 0 to 100 C) also allow the
+crossings below, where a block can lose headroom or leak more than at either locked corner. Each
+block's shortest bench is run once at every crossing, outside CI, and the result is recorded here.
+AVDD and DVDD stay one supply at every crossing.
+
+| Crossing | Transistors | Supply | Temperature | Passives (res, cap, hbt) | Run as |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.08 V | 0 C | wcs | the locked corner |
+| ss_hot | ss | 1.08 V | 100 C | wcs | ss_cold with `--at temp=100` |
+| ff_hot_low | ff | 1.08 V | 100 C | bcs | ff_hot with `--at vdd=1.08` (and `dvdd=1.08` where the deck uses it) |
+| ff_cold | ff | 1.32 V | 0 C | bcs | ff_hot with `--at temp=0` |
+| ss_cold_bcs | ss | 1.08 V | 0 C | bcs | a corner of the dev configuration |
+| ff_hot_wcs | ff | 1.32 V | 100 C | wcs | a corner of the dev configuration |
+
+## Running the crossings
+
+```
+make crossings
+```
+
+The target runs `benches/crossings.py`. It writes `build/dev/crossings/crossings.toml`, which
+holds the locked corners and the two passive crossings, because `at` can move the supply and
+temperature but not the resistor and capacitor models. It then runs every bench at every crossing,
+three at a time, each in its own folder `build/dev/crossings/CROSSING.BENCH`, and writes the
+table of results to `build/dev/crossings/results.md`. It exits non-zero when a run fails or a
+figure misses its budget. Set `CROSSINGS_WORKERS` to run fewer at once.
+
+signoff refuses `--at` for a parameter that a deck never uses. A supply move therefore sets dvdd
+only where the deck (or a file it includes) uses `{dvdd}`, and the CDAC bench, which has no
+supply, runs at the plain corner at ff_hot_low.
+
+The comparator core is drawn, so the bias, decision, noise and wake benches simulate its
+extracted layout, as sign-off does. The latch and comparator power-down benches drive the core's
+blocks by name or assume a core without offset, so they run on the schematics (`--schematic`).
+
+## Budgets
+
+Each figure is held to the plan's budget for its block (architecture, Blocks and Budgets) or to
+the specification's row.
+
+| Bench | Figure | Budget | From |
+|---|---|---|---|
+| bias | startup_ns | 300 ns, and 500 ns | bias budget, row bias_startup |
+| decision, latch | decision_ns | 10 ns at 0.2 mV | latch budget |
+| noise | preamp_outcm_v, preamp_pair_vds_v | 0.6 V, 0.15 V or more | preamp budget |
+| comparator_pd | ipd_core_na | 250 nA | AVDD share of the power-down budget |
+| comparator_wake | wake_ns | 437 ns | the bias's time from PD release to the MSB strobe |
+| sampler | rtg_spread_ns, track_error_lsb | 2 ns, 0.25 LSB | sampler budget |
+| bitswitch | settle_ns | 15.6 ns (half a cycle at 32 MHz) | bit switch budget |
+| sequencer | every gap | 1 ps or more | gaps positive |
+| cdac | msb_error_lsb | 0.5 LSB | the nonlinearity share of the code error |
+| pdleak | itotal_na | 450 nA | AVDD, VREF and VCM shares of the power-down budget |
+| pd | ipd_ua | 0.5 uA at fast, 1.32 V, 100 C | row pd_current |
+
+The power-down current of the whole converter is judged only where the row applies (ff_hot_wcs).
+At the other crossings it is a recorded figure. Stretch and unbudgeted figures (noise, currents,
+overlap) are recorded beside the judged ones.
+
+## Results
+
+The figures below are from one `make crossings` run on this tree, the comparator core extracted except where the command says `--schematic`. Every bench ran at every crossing, and one run missed its budget.
+
+| Bench | Crossing | Figures | Result | Command |
+|---|---|---|---|---|
+| bias | ss_cold | startup_ns 216, icore_ua 40.9 | pass | `signoff sim build/dev/crossings/crossings.toml bias --corner ss_cold` |
+| bias | ss_hot | startup_ns 124, icore_ua 54.7 | pass | `signoff sim build/dev/crossings/crossings.toml bias --corner ss_cold --at temp=100` |
+| bias | ff_hot_low | startup_ns 58.4, icore_ua 86 | pass | `signoff sim build/dev/crossings/crossings.toml bias --corner ff_hot --at vdd=1.08` |
+| bias | ff_cold | startup_ns 44.7, icore_ua 72.3 | pass | `signoff sim build/dev/crossings/crossings.toml bias --corner ff_hot --at temp=0` |
+| bias | ss_cold_bcs | startup_ns 210, icore_ua 50.2 | pass | `signoff sim build/dev/crossings/crossings.toml bias --corner ss_cold_bcs` |
+| bias | ff_hot_wcs | startup_ns 44.8, icore_ua 76.7 | pass | `signoff sim build/dev/crossings/crossings.toml bias --corner ff_hot_wcs` |
+| decision | ss_cold | decision_ns 5.19, trip_rise_mv 0.0234, trip_fall_mv 0.0391 | pass | `signoff sim build/dev/crossings/crossings.toml decision --corner ss_cold` |
+| decision | ss_hot | decision_ns 4.54, trip_rise_mv 0.0547, trip_fall_mv 0.117 | pass | `signoff sim build/dev/crossings/crossings.toml decision --corner ss_cold --at temp=100` |
+| decision | ff_hot_low | decision_ns 2.49, trip_rise_mv 0.0391, trip_fall_mv 0.195 | pass | `signoff sim build/dev/crossings/crossings.toml decision --corner ff_hot --at vdd=1.08` |
+| decision | ff_cold | decision_ns 1.53, trip_rise_mv 0.164, trip_fall_mv 0.18 | pass | `signoff sim build/dev/crossings/crossings.toml decision --corner ff_hot --at temp=0` |
+| decision | ss_cold_bcs | decision_ns 5.2, trip_rise_mv 0.0234, trip_fall_mv 0.0391 | pass | `signoff sim build/dev/crossings/crossings.toml decision --corner ss_cold_bcs` |
+| decision | ff_hot_wcs | decision_ns 1.68, trip_rise_mv 0.102, trip_fall_mv 0.211 | pass | `signoff sim build/dev/crossings/crossings.toml decision --corner ff_hot_wcs` |
+| latch | ss_cold | decision_ns 1.08 | pass | `signoff sim build/dev/crossings/crossings.toml latch --corner ss_cold --schematic` |
+| latch | ss_hot | decision_ns 0.964 | pass | `signoff sim build/dev/crossings/crossings.toml latch --corner ss_cold --schematic --at temp=100` |
+| latch | ff_hot_low | decision_ns 0.583 | pass | `signoff sim build/dev/crossings/crossings.toml latch --corner ff_hot --schematic --at vdd=1.08` |
+| latch | ff_cold | decision_ns 0.356 | pass | `signoff sim build/dev/crossings/crossings.toml latch --corner ff_hot --schematic --at temp=0` |
+| latch | ss_cold_bcs | decision_ns 1.08 | pass | `signoff sim build/dev/crossings/crossings.toml latch --corner ss_cold_bcs --schematic` |
+| latch | ff_hot_wcs | decision_ns 0.377 | pass | `signoff sim build/dev/crossings/crossings.toml latch --corner ff_hot_wcs --schematic` |
+| noise | ss_cold | preamp_outcm_v 0.834, preamp_pair_vds_v 0.518, preamp_gain 5.77, vn_mv_rms 0.177 | pass | `signoff sim build/dev/crossings/crossings.toml noise --corner ss_cold` |
+| noise | ss_hot | preamp_outcm_v 0.735, preamp_pair_vds_v 0.364, preamp_gain 5.01, vn_mv_rms 0.233 | pass | `signoff sim build/dev/crossings/crossings.toml noise --corner ss_cold --at temp=100` |
+| noise | ff_hot_low | preamp_outcm_v 0.625, preamp_pair_vds_v 0.198, preamp_gain 5.27, vn_mv_rms 0.23 | pass | `signoff sim build/dev/crossings/crossings.toml noise --corner ff_hot --at vdd=1.08` |
+| noise | ff_cold | preamp_outcm_v 0.957, preamp_pair_vds_v 0.571, preamp_gain 7.27, vn_mv_rms 0.161 | pass | `signoff sim build/dev/crossings/crossings.toml noise --corner ff_hot --at temp=0` |
+| noise | ss_cold_bcs | preamp_outcm_v 0.832, preamp_pair_vds_v 0.523, preamp_gain 5.64, vn_mv_rms 0.181 | pass | `signoff sim build/dev/crossings/crossings.toml noise --corner ss_cold_bcs` |
+| noise | ff_hot_wcs | preamp_outcm_v 0.827, preamp_pair_vds_v 0.383, preamp_gain 6.18, vn_mv_rms 0.214 | pass | `signoff sim build/dev/crossings/crossings.toml noise --corner ff_hot_wcs` |
+| comparator_pd | ss_cold | ipd_core_na 0.0309, ipd_bias_na 0.00896, ipd_preamp_na 0.00494, ipd_latch_na 0.017 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_pd --corner ss_cold --schematic` |
+| comparator_pd | ss_hot | ipd_core_na 2.32, ipd_bias_na 0.908, ipd_preamp_na 1.01, ipd_latch_na 0.398 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_pd --corner ss_cold --schematic --at temp=100` |
+| comparator_pd | ff_hot_low | ipd_core_na 4.63e+04, ipd_bias_na 30.3, ipd_preamp_na 38.6, ipd_latch_na 4.62e+04 | fail | `signoff sim build/dev/crossings/crossings.toml comparator_pd --corner ff_hot --schematic --at vdd=1.08` |
+| comparator_pd | ff_cold | ipd_core_na 2.15, ipd_bias_na 0.647, ipd_preamp_na 0.627, ipd_latch_na 0.879 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_pd --corner ff_hot --schematic --at temp=0` |
+| comparator_pd | ss_cold_bcs | ipd_core_na 0.0309, ipd_bias_na 0.00896, ipd_preamp_na 0.00494, ipd_latch_na 0.017 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_pd --corner ss_cold_bcs --schematic` |
+| comparator_pd | ff_hot_wcs | ipd_core_na 94.6, ipd_bias_na 31.7, ipd_preamp_na 38.7, ipd_latch_na 24.2 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_pd --corner ff_hot_wcs --schematic` |
+| comparator_wake | ss_cold | wake_ns 145, decision_errors 1 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_wake --corner ss_cold` |
+| comparator_wake | ss_hot | wake_ns 145, decision_errors 1 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_wake --corner ss_cold --at temp=100` |
+| comparator_wake | ff_hot_low | wake_ns 20, decision_errors 0 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_wake --corner ff_hot --at vdd=1.08` |
+| comparator_wake | ff_cold | wake_ns 20, decision_errors 0 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_wake --corner ff_hot --at temp=0` |
+| comparator_wake | ss_cold_bcs | wake_ns 145, decision_errors 1 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_wake --corner ss_cold_bcs` |
+| comparator_wake | ff_hot_wcs | wake_ns 20, decision_errors 0 | pass | `signoff sim build/dev/crossings/crossings.toml comparator_wake --corner ff_hot_wcs` |
+| sampler | ss_cold | rtg_spread_ns 1.62, track_error_lsb 0.00101, rtg_max_ohm 1.38e+03, inject_spread_uv 2.09 | pass | `signoff sim build/dev/crossings/crossings.toml sampler --corner ss_cold` |
+| sampler | ss_hot | rtg_spread_ns 0.435, track_error_lsb 0.00615, rtg_max_ohm 389, inject_spread_uv 2.43 | pass | `signoff sim build/dev/crossings/crossings.toml sampler --corner ss_cold --at temp=100` |
+| sampler | ff_hot_low | rtg_spread_ns 0.0769, track_error_lsb 0.0161, rtg_max_ohm 98.9, inject_spread_uv 0.05 | pass | `signoff sim build/dev/crossings/crossings.toml sampler --corner ff_hot --at vdd=1.08` |
+| sampler | ff_cold | rtg_spread_ns 0.0481, track_error_lsb 0.021, rtg_max_ohm 62.6, inject_spread_uv 0.06 | pass | `signoff sim build/dev/crossings/crossings.toml sampler --corner ff_hot --at temp=0` |
+| sampler | ss_cold_bcs | rtg_spread_ns 1.35, track_error_lsb 0.000441, rtg_max_ohm 1.38e+03, inject_spread_uv 2.54 | pass | `signoff sim build/dev/crossings/crossings.toml sampler --corner ss_cold_bcs` |
+| sampler | ff_hot_wcs | rtg_spread_ns 0.0435, track_error_lsb 0.044, rtg_max_ohm 53.7, inject_spread_uv 1.52 | pass | `signoff sim build/dev/crossings/crossings.toml sampler --corner ff_hot_wcs` |
+| bitswitch | ss_cold | settle_ns 7.12, bbm_overlap_mv 16 | pass | `signoff sim build/dev/crossings/crossings.toml bitswitch --corner ss_cold` |
+| bitswitch | ss_hot | settle_ns 6.35, bbm_overlap_mv 17.6 | pass | `signoff sim build/dev/crossings/crossings.toml bitswitch --corner ss_cold --at temp=100` |
+| bitswitch | ff_hot_low | settle_ns 3.4, bbm_overlap_mv 21 | pass | `signoff sim build/dev/crossings/crossings.toml bitswitch --corner ff_hot --at vdd=1.08 --at dvdd=1.08` |
+| bitswitch | ff_cold | settle_ns 3.52, bbm_overlap_mv 22.9 | pass | `signoff sim build/dev/crossings/crossings.toml bitswitch --corner ff_hot --at temp=0` |
+| bitswitch | ss_cold_bcs | settle_ns 6.11, bbm_overlap_mv 16 | pass | `signoff sim build/dev/crossings/crossings.toml bitswitch --corner ss_cold_bcs` |
+| bitswitch | ff_hot_wcs | settle_ns 3.83, bbm_overlap_mv 24.1 | pass | `signoff sim build/dev/crossings/crossings.toml bitswitch --corner ff_hot_wcs` |
+| sequencer | ss_cold | gap_top_samp_ns 0.344, gap_samp_en_ns 0.599, gap_en_samp_ns 0.639, gap_switch_samp_ns 0.439 | pass | `signoff sim build/dev/crossings/crossings.toml sequencer --corner ss_cold` |
+| sequencer | ss_hot | gap_top_samp_ns 0.337, gap_samp_en_ns 0.541, gap_en_samp_ns 0.65, gap_switch_samp_ns 0.438 | pass | `signoff sim build/dev/crossings/crossings.toml sequencer --corner ss_cold --at temp=100` |
+| sequencer | ff_hot_low | gap_top_samp_ns 0.187, gap_samp_en_ns 0.261, gap_en_samp_ns 0.377, gap_switch_samp_ns 0.251 | pass | `signoff sim build/dev/crossings/crossings.toml sequencer --corner ff_hot --at vdd=1.08 --at dvdd=1.08` |
+| sequencer | ff_cold | gap_top_samp_ns 0.129, gap_samp_en_ns 0.178, gap_en_samp_ns 0.24, gap_switch_samp_ns 0.15 | pass | `signoff sim build/dev/crossings/crossings.toml sequencer --corner ff_hot --at temp=0` |
+| sequencer | ss_cold_bcs | gap_top_samp_ns 0.344, gap_samp_en_ns 0.626, gap_en_samp_ns 0.639, gap_switch_samp_ns 0.439 | pass | `signoff sim build/dev/crossings/crossings.toml sequencer --corner ss_cold_bcs` |
+| sequencer | ff_hot_wcs | gap_top_samp_ns 0.136, gap_samp_en_ns 0.172, gap_en_samp_ns 0.261, gap_switch_samp_ns 0.163 | pass | `signoff sim build/dev/crossings/crossings.toml sequencer --corner ff_hot_wcs` |
+| cdac | ss_cold | msb_error_lsb 0, ctot_pf 2.38 | pass | `signoff sim build/dev/crossings/crossings.toml cdac --corner ss_cold` |
+| cdac | ss_hot | msb_error_lsb 0, ctot_pf 2.38 | pass | `signoff sim build/dev/crossings/crossings.toml cdac --corner ss_cold --at temp=100` |
+| cdac | ff_hot_low | msb_error_lsb 0, ctot_pf 1.98 (the deck has no supply, so this is the ff_hot run) | pass | `signoff sim build/dev/crossings/crossings.toml cdac --corner ff_hot` |
+| cdac | ff_cold | msb_error_lsb 0, ctot_pf 1.98 | pass | `signoff sim build/dev/crossings/crossings.toml cdac --corner ff_hot --at temp=0` |
+| cdac | ss_cold_bcs | msb_error_lsb 0, ctot_pf 1.98 | pass | `signoff sim build/dev/crossings/crossings.toml cdac --corner ss_cold_bcs` |
+| cdac | ff_hot_wcs | msb_error_lsb 0, ctot_pf 2.38 | pass | `signoff sim build/dev/crossings/crossings.toml cdac --corner ff_hot_wcs` |
+| pdleak | ss_cold | itotal_na 0.349, iavdd_na -0.349, ivref_na -0.000141, ivcm_na -4.67e-05, strobe_max_mv 0.0274 | pass | `signoff sim build/dev/crossings/crossings.toml pdleak --corner ss_cold` |
+| pdleak | ss_hot | itotal_na 4.93, iavdd_na 4.78, ivref_na -0.0877, ivcm_na -0.0632, strobe_max_mv 0.0331 | pass | `signoff sim build/dev/crossings/crossings.toml pdleak --corner ss_cold --at temp=100` |
+| pdleak | ff_hot_low | itotal_na 79.4, iavdd_na 79.3, ivref_na -0.0406, ivcm_na -0.101, strobe_max_mv 0.0313 | pass | `signoff sim build/dev/crossings/crossings.toml pdleak --corner ff_hot --at vdd=1.08 --at dvdd=1.08` |
+| pdleak | ff_cold | itotal_na 5.95, iavdd_na 5.94, ivref_na -0.00847, ivcm_na -0.00523, strobe_max_mv 0.0182 | pass | `signoff sim build/dev/crossings/crossings.toml pdleak --corner ff_hot --at temp=0` |
+| pdleak | ss_cold_bcs | itotal_na 0.345, iavdd_na -0.345, ivref_na -0.000141, ivcm_na -4.67e-05, strobe_max_mv 0.0274 | pass | `signoff sim build/dev/crossings/crossings.toml pdleak --corner ss_cold_bcs` |
+| pdleak | ff_hot_wcs | itotal_na 89.1, iavdd_na 88.8, ivref_na -0.183, ivcm_na -0.136, strobe_max_mv 0.0226 | pass | `signoff sim build/dev/crossings/crossings.toml pdleak --corner ff_hot_wcs` |
+| pd | ss_cold | ipd_ua 0.0042 | recorded | `signoff sim build/dev/crossings/crossings.toml pd --corner ss_cold` |
+| pd | ss_hot | ipd_ua 0.0119 | recorded | `signoff sim build/dev/crossings/crossings.toml pd --corner ss_cold --at temp=100` |
+| pd | ff_hot_low | ipd_ua 0.168 | recorded | `signoff sim build/dev/crossings/crossings.toml pd --corner ff_hot --at vdd=1.08 --at dvdd=1.08` |
+| pd | ff_cold | ipd_ua 0.0104 | recorded | `signoff sim build/dev/crossings/crossings.toml pd --corner ff_hot --at temp=0` |
+| pd | ss_cold_bcs | ipd_ua 0.0042 | recorded | `signoff sim build/dev/crossings/crossings.toml pd --corner ss_cold_bcs` |
+| pd | ff_hot_wcs | ipd_ua 0.182 | pass | `signoff sim build/dev/crossings/crossings.toml pd --corner ff_hot_wcs` |
+
+## Failures
+
+The comparator power-down bench fails at ff_hot_low. With PD asserted and a steady 1.08 V
+supply, the operating point leaves the latch's NOR output latch balanced at mid-rail (q at
+0.54 V, out at 0.81 V), and the latch draws 46.2 uA until a strobe arrives. The 2:1 NOR
+pull-down that cures this at the locked corners is not enough at ff, 100 C and 1.08 V. The same
+corner with AVDD ramped from 0 in 1 us, PD held high, settles to a rail (latch 20.7 nA, core
+89.6 nA, from a dev copy of the bench on the schematics). The whole converter is not affected in the pd bench
+(0.168 uA at ff_hot_low), because it converts once before PD is asserted. The core is not mended
+here. A PD device that forces the output latch to one rail would remove the dependence on the
+operating point.
+
+The following results are not failures, but you should note them:
+- The preamp's output common mode at ff_hot_low is 0.625 V against 0.6 V, the thinnest margin
+  of any crossing.
+- At the slow crossings the comparator wake bench reads one wrong decision on an early strobe
+  after PD release. Its wake_ns (145 ns) counts that, and stays within 437 ns.
+- decision_ns on the extracted core is 4.5 to 5.2 ns at the slow crossings, against 1.1 ns on
+  the schematic latch bench. The two benches differ in input (0.2 mV past the trip point,
+  against 0.2 mV about VCM), and both meet 10 ns.
