@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -85,9 +86,7 @@ def main():
 
     # prepare the run folder
     FOLDER.mkdir(parents=True, exist_ok=True)
-    # XSPICE cuts trtol to 1 unless told otherwise; the converter decks restore 7 as sign-off does
-    init = (kit / ".spiceinit").read_text() + "\nset xtrtol=7\n"
-    (FOLDER / ".spiceinit").write_text(init)
+    shutil.copy(kit / ".spiceinit", FOLDER / ".spiceinit")
     (FOLDER / "convert.sp").write_text(deck(LEVELS))
     environment = dict(os.environ, PDK="ihp-sg13g2")
 

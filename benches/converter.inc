@@ -25,6 +25,8 @@ xctl dvdd 0 clk rst_n pd cmp hold strobe_en
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy arran_controller
 
 * simulator options of every converter deck
-* reltol=1e-3 holds the top plate within 10 uV of reltol=1e-4 at every strobe, in half the time.
-* Gear integration keeps the latch's regeneration from ringing.
-.option method=gear reltol=1e-3
+* reltol=1e-3 holds the top plate within 20 uV of reltol=1e-4 at every strobe, in half the time.
+* The controller's outputs start low in d_cosim, which the output inverters turn into hold, so
+* the top plate has no DC path at the operating point. rshunt gives every node 1e13 ohm to
+* ground (65 fA at VCM), and the operating point then converges at every corner.
+.option method=gear reltol=1e-3 rshunt=1e13
