@@ -110,3 +110,129 @@ Second review
        transistor sequencer ``arran_sequencer`` opens the top switch, then the VIN gates, then
        closes the bit switches, each step waiting for the previous gate to turn off.
      - ``benches/blocks/sequencer.sp`` (non-overlap gaps at three corners) and ``dc``.
+
+Review of the first circuit
+---------------------------
+
+The netlists, benches and waveforms of the first circuit were read, and the whole of CI was run
+again on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The offset bench ramped the top plate over 300 strobes: 79 s a sample alone, 90 samples a
+       run, more than half of CI's CPU time.
+     - Costs the CI aim
+     - Two bisections of the top-plate level, each test strobe after a forcing strobe from the
+       other side, 34 strobes a sample with 0.031 mV resolution. Five samples at tt agree with
+       the ramp bench within 0.06 mV, at 15.2 s of CPU a sample against 110 s.
+     - ``offset`` at three corners, 30 samples each, and ``doc/mismatch.md``.
+   * - C2
+     - The noise estimate left out the latch's input pair.
+     - Costs margin
+     - The latch is evaluated alone at a small-signal point of its own, referred through the
+       preamp's gain and added in root-sum-square. The deck includes the three schematics itself
+       and says that its figure is a schematic estimate.
+     - ``noise`` at every corner.
+   * - C3
+     - The wake-up reference was the second conversion after release, so a converter wrong twice
+       in a row passed.
+     - Blocks wakeup
+     - Three conversions follow each release. The reference is the first that starts sampling
+       2 us or more after release, and the reader refuses a span without one.
+     - ``wake`` at every corner, and ``tests/test_wake.py`` (two equal wrong codes give a wake of
+       3.4 us).
+   * - C4
+     - The sequencer's non-overlap gaps were never run with mismatch.
+     - Blocks code_error
+     - Every gap stayed positive in 30 samples at ff_hot and at ss_cold, so the sequencer was not
+       changed.
+     - ``benches/blocks/sequencer.sp`` with 30 samples, recorded in ``doc/mismatch.md``.
+   * - C5
+     - The CDAC's comment named the wrong plate and a parasitic that the kit's model does not
+       have.
+     - Costs margin
+     - The comment names the TopMetal1 and Metal5 plates. ``arran_analog`` carries estimated
+       bottom-plate parasitics (0.3 fF a unit plus 5 fF of wiring a plate) and 30 fF of top-plate
+       wiring.
+     - ``dc`` at every corner.
+   * - C6
+     - Whole-converter runs took 713 to 830 s under a full run.
+     - Blocks the next parts
+     - reltol=1e-3 for every converter deck, in ``benches/converter.inc``, checked against
+       reltol=1e-4 on the top plate at every strobe of two conversions at ss_cold and ff_hot.
+     - The README's run-time table, from the clean-clone CI run.
+   * - C7
+     - ``.ci/run`` reinstalled python3-venv, which upgrades python3 on this image.
+     - CI side effect
+     - ``.ci/run`` installs only the packages that are missing.
+     - ``.ci/run`` on a clean clone.
+   * - C8
+     - No command showed Arran convert.
+     - Usability
+     - ``make convert`` converts five inputs at tt on transistors and prints each code as it comes.
+     - The README's quick start.
+   * - C9
+     - A converter transient stopped with "Timestep too small" at some inputs.
+     - Blocks any new bench
+     - The reported case did not recur on the landed tree. Two other aborts, both during a latch
+       regeneration, were studied (``doc/design_notes.md``, Simulator settings) without finding
+       an option that removes them, and an operating-point failure was traced to the floating top
+       plate and fixed with rshunt. The trim of the top switch's injection keeps the project's own
+       inputs away from metastable decisions.
+     - ``overrange`` (the reported case) at every corner in CI. Open for inputs that nobody chose
+       and listed on ``signoff/pending``.
+
+Review of the plan for the drawn core, the model and the flow
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The start-up fault would no longer reach what is simulated once the core is drawn, and a
+       layout patch leaves the built GDS as it was.
+     - Blocks CI
+     - ``tests/faults/startup_gate.patch`` makes the same slip in the bias schematic and the layout
+       script, and its entry rebuilds the GDS. The dropped latch via sits in
+       ``signoff/comparator.toml`` with a build step.
+     - Both ``[[fault]]`` entries in ``signoff run``.
+   * - P2
+     - Nine to twelve whole-converter runs of 713 to 830 s cannot fit the 30-minute aim.
+     - Costs a session
+     - A budget of 420 s a whole-converter run, measured once at the end.
+     - The README's run-time table.
+   * - P3
+     - ``at`` cannot cross the passives' corners, and ``vdd`` alone splits the one supply.
+     - Costs margin
+     - The supply and temperature crossings run with ``at``, and the passive crossings from a
+       development configuration. The row ``preamp_headroom_hot_low`` holds the headroom at ff,
+       100 C, 1.08 V on a deck that has no second supply.
+     - ``doc/crossings.md`` and the row.
+   * - P4
+     - The noise deck breaks when the core becomes one flat cell.
+     - Costs margin
+     - The deck includes the three schematics itself.
+     - ``noise`` at every corner.
+   * - P5
+     - The code error at ss_cold (0.867 LSB) came from an offset that put the code transitions at
+       the code-centred inputs.
+     - May block code_error
+     - One CDAC unit from the top switch's NMOS gate onto the top plate cancels the PMOS
+       injection. The offset moved from -1 to -2 LSB to 0 LSB at every corner, and the code error
+       to 0 LSB.
+     - ``dc`` at every corner, and ``make dc-mismatch`` (8 samples at tt and ss_cold).
+

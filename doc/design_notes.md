@@ -107,3 +107,48 @@ The offset there is -0.98 LSB and the gain error -0.10%, so the code transitions
 code centres that the DC set uses, and a drift of 0.1 LSB across the range flips the top two codes.
 A converter with no nonlinearity at all can show up to 1 LSB on this figure when its offset falls
 half-way between codes, so the margin at this corner is small.
+
+The injection trim in arran_sampler (one CDAC unit from top_on onto the top plate) moved the
+converter's offset from -2 LSB at tt and ff_hot and -1 LSB at ss_cold to 0 LSB at all three
+corners (`signoff sim signoff/arran.toml dc --corner CORNER`, extracted core). Every code of the
+DC set then equals its ideal code, and every decision of a code-centred input lies at least half
+an LSB, times the array's attenuation, from the comparator's trip point.
+
+## Simulator settings
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A whole-converter run took 713 to 830 s under a full sign-off run | reltol=1e-4 on about 490 PSP devices, whose evaluation is 86% of the run time (the array's 1024 units cost nothing measurable) | reltol=1e-3 in `benches/converter.inc` for every converter deck. The top plate 0.3 ns before each of 20 strobes stayed within 0.004 LSB of the reltol=1e-4 run at ss_cold and within 0.03 LSB at ff_hot |
+| With reltol=1e-3 the dc deck at ss_cold gave two codes one higher than with reltol=1e-4 | Those decisions came within 3 uV of the comparator's trip point, where any change of step decides the other way | None needed for the setting. The trim below moved the offset so that no code-centred input decides near the trip point |
+| XSPICE's trtol of 1 (set wherever a bridge or d_cosim is present), restored to 7 with `xtrtol`, was a third faster | It let the latch's regeneration be under-resolved: at ff_hot a residue of -0.58 LSB was decided as positive | Dropped. trtol stays at ngspice's value of 1 for these decks |
+| Trapezoidal integration at reltol=1e-3 | 20% faster, but the top plate moved 0.04 LSB from the reltol=1e-4 run, twice as far as with Gear | Gear is kept |
+| The KLU solver | It was many times slower on the converter (0.13 us simulated in the time SPARSE took for 3.5 us) | SPARSE is kept |
+| The converter's operating point failed at ss_cold once the core was extracted (gmin and source stepping and the transient operating point all failed, with NaN on the top plate) | d_cosim's outputs read 0 until its first step, which the output inverters turn into hold, so the top switch is off and the top plate has no DC path | `.option rshunt=1e13` in `benches/converter.inc` (65 fA at VCM). The operating point then converged at once |
+| Transient aborts with "Timestep too small" and a step of 6.25e-21 s | The step is ngspice's minimum (1e-11 of the 5 ns maximum step) cut by 8 once more, so Newton failed at every step down to the minimum. Both aborts seen here came while the latch regenerated, 0.8 to 2.7 ns after a strobe. At 1.25265 us in the dc deck at ss_cold (extracted core, before rshunt) the input was within 0.2 mV of the trip point, with sp and sn near the metastable point, and gmin=1e-11, rshunt, looser abstol and vntol or a 2 ns step limit each let the run through, while reltol=1e-4 and trapezoidal integration did not. At 15.7508 us in a trial netlist run with trtol=7 the input was 173 mV, and the abort stayed at the same instant with itl4=50, gmin=1e-11, rshunt=1e12, abstol=1e-10 with vntol=1e-5, and a 2 ns step limit | Not found. The trim keeps every decision of the project's own inputs at least a third of a millivolt from the trip point, and trtol=7 is no longer used. No abort was seen with the settings now in use, but inputs that nobody chose can still meet one, so this stays on signoff/pending |
+
+The case reported before this work (0.85 V, then -50 mV from the dc deck's first input step, at
+ss_cold) ran to the end on the landed tree, both with ngspice alone and through `signoff sim`,
+so its cause could not be examined. Its decisions are all far from the trip point, so it is not the
+metastable case above. It is kept as `benches/overrange.sp`, a bench at every corner in CI, which
+also gives the codes of inputs beyond the range. The dc decks now step VIN a quarter cycle clear
+of every CLK edge, so no two sources set the same breakpoint. That change was not shown to matter.
+
+## Comparator layout
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first extracted core took a wrong decision at 0.2 mV to 32 mV of input (about 64 ns, `signoff sim signoff/comparator.toml decision --corner tt`) | A clock track ran beside sp in a routing channel, 3.9 fF from clk to sp against 0.5 fF to sn | The latch is drawn as a mirror image about its axis. Twin nets (sp and sn, x1 and x2, set and rst, outp and outn, inp and inn) have mirrored tracks with shield lines between groups |
+| The trip point stayed 0.2 to 0.7 mV off and moved with every track reorder | Imbalances of about 0.1 fF, mainly the clock's coupling to outp against outn | Dummies beside the latch input pair. The decision bench finds the trip point after each sign and tests 0.2 mV past it |
+| DRC M2.b and M3.b notches, M1.d area, pSD.b between PMOS | Short 0.2 um wires between 0.29 um via pads, strips whose via pad was the whole Metal1, PMOS pSD 0.24 um apart | Wires are 0.29 um wide, strip pads extend past the strip end, and one pSD covers the PMOS row |
+| A failing check in the layout script exited with status 0 | KLayout returns 0 on SystemExit | The script prints the error and calls `sys.exit(1)` |
+| `layout/rules.py` missed two wide lines facing each other | A separation check between a layer and its own wide parts does not report that pair | It takes every space on the layer over a run above 1 um and keeps those with one side on a wide part, and a test covers that case |
+
+## Corners and wake-up
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The wake reader took the settled code from the second conversion after release, so a converter wrong twice in a row passed | Each release had only two conversions | Each release has three (stop time 20.5 to 26.5 us). The reference is the first conversion that starts sampling 2 us or more after release, and the reader refuses a span without one |
+| The comparator power-down bench read 46.3 uA at ff, 100 C, 1.08 V (`make crossings`) | The operating point leaves the NOR output latch at mid-rail, where its 2:1 pull-down asymmetry is not enough | Not mended, since the core is drawn. With a 1 us supply ramp the latch settles to a rail (89.6 nA), and the converter's own pd bench reads 0.168 uA there because it converts once before PD. Listed on signoff/pending |
+| `signoff sim --at dvdd=...` stopped for decks without `{dvdd}` | signoff refuses a parameter that a deck never uses | The crossings set dvdd only where the deck uses it |
+| `benches/blocks/latch.sp` read about 64 ns on the extracted core at the fast crossings | Its fixed 0.2 mV input is smaller than the drawn core's own offset | The crossings use `benches/decision.sp` on the extracted core and run the latch bench on the schematic |
+
