@@ -38,10 +38,11 @@ crossings: all
 dc-mismatch: all
 	$(PYTHON) benches/dc_mismatch.py --samples 8 --corners tt,ss_cold
 
-# comparator offset over 200 fixed-seed samples at tt, three at a time, outside CI
+# comparator offset over 200 fixed-seed samples at tt, outside CI
+OFFSET_JOBS ?= 3
 .PHONY: offset-200
 offset-200:
-	$(SIGNOFF) sim signoff/arran.toml offset --corner tt --samples 200 -j 3 --out build/offset-200
+	$(SIGNOFF) sim signoff/arran.toml offset --corner tt --samples 200 -j $(OFFSET_JOBS) --out build/offset-200
 	$(PYTHON) benches/offset_stats.py build/offset-200/spec/values.csv tt 200
 
 # comparator core layout, drawn with the kit's PCells
