@@ -40,30 +40,33 @@ cvcm_w vcm 0 20f
 cen_w en 0 30f
 ccmp top 0 20f
 
+* The bench starts from power-up (tran ... uic) because the operating point failed in some
+* mismatch draws at ss_cold, with NaN on every node.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.02n 250n
+tran 0.02n 250n uic
 
 * gate edges: off means within 10% of the rail
-let lo = 0.1*v(avdd)
-let hi = 0.9*v(avdd)
-meas tran t_top_off when v(top_on)=lo fall=1
-meas tran t_topb_off when v(top_on_b)=hi rise=1
-meas tran t_samp_start when v(samp)=hi fall=1
-meas tran t_sampb_start when v(samp_b)=lo rise=1
-meas tran t_samp_off when v(samp)=lo fall=1
-meas tran t_sampb_off when v(samp_b)=hi rise=1
-meas tran t_en_start when v(en)=lo rise=1
-meas tran t_en_off when v(en)=lo fall=1
-meas tran t_samp_on when v(samp)=lo rise=1
-meas tran t_sampb_on when v(samp_b)=hi fall=1
-meas tran t_top_on when v(top_on)=lo rise=1
-meas tran t_topb_on when v(top_on_b)=hi fall=1
-meas tran t_samp_hi when v(samp)=hi rise=1
-meas tran t_bsp_off when v(xbs9.gate_p)=hi rise=1
-meas tran t_bsn_off when v(xbs8.gate_n)=lo fall=1
-meas tran t_sampb_lo when v(samp_b)=lo fall=1
+meas tran vsup find v(avdd) at=20n
+let lo = 0.1*vsup
+let hi = 0.9*vsup
+meas tran t_top_off when v(top_on)=lo fall=1 td=20n
+meas tran t_topb_off when v(top_on_b)=hi rise=1 td=20n
+meas tran t_samp_start when v(samp)=hi fall=1 td=20n
+meas tran t_sampb_start when v(samp_b)=lo rise=1 td=20n
+meas tran t_samp_off when v(samp)=lo fall=1 td=20n
+meas tran t_sampb_off when v(samp_b)=hi rise=1 td=20n
+meas tran t_en_start when v(en)=lo rise=1 td=20n
+meas tran t_en_off when v(en)=lo fall=1 td=20n
+meas tran t_samp_on when v(samp)=lo rise=1 td=20n
+meas tran t_sampb_on when v(samp_b)=hi fall=1 td=20n
+meas tran t_top_on when v(top_on)=lo rise=1 td=20n
+meas tran t_topb_on when v(top_on_b)=hi fall=1 td=20n
+meas tran t_samp_hi when v(samp)=hi rise=1 td=20n
+meas tran t_bsp_off when v(xbs9.gate_p)=hi rise=1 td=20n
+meas tran t_bsn_off when v(xbs8.gate_n)=lo fall=1 td=20n
+meas tran t_sampb_lo when v(samp_b)=lo fall=1 td=20n
 
 * gaps between one switch turning off and the next starting to turn on
 let gap_top_samp_ns = (min(t_samp_start, t_sampb_start) - max(t_top_off, t_topb_off))*1e9
