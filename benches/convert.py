@@ -67,7 +67,7 @@ def deck(levels):
         "",
         ".control",
         "set num_threads=1",
-        f"tran 5n {stop:.4g} uic",
+        f"tran 5n {stop:.4g}",
         ".endc",
         ".end",
         "",

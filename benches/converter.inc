@@ -26,8 +26,7 @@ xctl dvdd 0 clk rst_n pd cmp hold strobe_en
 
 * simulator options of every converter deck
 * reltol=1e-3 holds the top plate within 20 uV of reltol=1e-4 at every strobe, in half the time.
-* The top plate floats in hold and every plate in PD, so rshunt gives each node 1e13 ohm to
-* ground (65 fA at VCM).
-* The decks start from power-up (tran ... uic) because the operating point failed in some
-* mismatch samples at ss_cold, with NaN spreading from the kit's rppd model.
+* d_cosim's outputs read 0 until its first step, which the output inverters turn into hold, so
+* the top plate has no DC path at the operating point. rshunt gives each node 1e13 ohm to ground
+* (65 fA at VCM), and the operating point converges at tt, ss_cold and ff_hot.
 .option method=gear reltol=1e-3 rshunt=1e13

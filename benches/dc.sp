@@ -11,7 +11,7 @@ vpd pd_src 0 0
 
 .control
 set num_threads=1
-tran 5n 16.5u uic
+tran 5n 16.5u
 
 * supply currents while converting
 meas tran iavdd avg i(vavdd) from=1u to=16u

@@ -11,7 +11,7 @@ vpd pd_src 0 0
 
 .control
 set num_threads=1
-tran 2.5n 8.3u uic
+tran 2.5n 8.3u
 
 * supply currents while converting
 meas tran iavdd avg i(vavdd) from=0.5u to=8u

@@ -9,6 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "dev" / "mismatch"
+POWERUP_DECK = FOLDER / "dc_powerup.sp"
 FIGURES = ["code_error_lsb", "offset_lsb", "gain_error_pct"]
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -41,7 +42,19 @@ reason = "shows that every cap_cmim instance draws its own mismatch"
 """
     head = limits[:limits.index("# Binding rows")]
     body = re.sub(r"^include = .*$", "", project, flags=re.M)
+    body = body.replace('deck = "benches/dc.sp"', f'deck = "{POWERUP_DECK.relative_to(ROOT)}"')
     return head + body + rows
+
+
+def powerup_deck():
+    """The dc deck started from power-up, since some mismatch draws find no operating point."""
+    text = (ROOT / "benches" / "dc.sp").read_text()
+    for name in ("converter.inc", "dc_input.inc"):
+        text = text.replace(f".include {name}", f".include {ROOT / 'benches' / name}")
+    text, count = re.subn(r"^(tran \S+ \S+)$", r"\1 uic", text, flags=re.M)
+    if count != 1:
+        raise SystemExit("dc_mismatch: benches/dc.sp has no single tran line")
+    return text
 
 
 def read_sample(folder):
@@ -73,6 +86,7 @@ def main():
 
     # write the configuration and run every sample
     FOLDER.mkdir(parents=True, exist_ok=True)
+    POWERUP_DECK.write_text(powerup_deck())
     config = FOLDER / "mismatch.toml"
     config.write_text(configuration(options.samples, corners))
     out = FOLDER / "run"

@@ -14,7 +14,7 @@ vsrc vsrc 0 pwl(0 {vref+50m} {tfirst+11*tclk} {vref+50m} {tfirst+11*tclk+1n} -50
 .control
 set num_threads=1
 echo "overrange: VREF + 50 mV, then -50 mV twice"
-tran 5n 3.4u uic
+tran 5n 3.4u
 
 * record for the code reader
 linearize v(vsrc) v(hold) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

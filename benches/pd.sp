@@ -12,7 +12,7 @@ vpd pd_src 0 pwl(0 0 1.5u 0 {1.5u+0.5n} {dvdd})
 
 .control
 set num_threads=1
-tran 5n 4u uic
+tran 5n 4u
 
 * mean currents over the last microsecond, each supply taken at its magnitude
 meas tran iavdd avg i(vavdd) from=3u to=4u

@@ -33,7 +33,7 @@ vsrc vsrc 0 pwl(0 {512.5*lsb}
 
 .control
 set num_threads=1
-tran 5n 26.5u uic
+tran 5n 26.5u
 
 * record for the wake-up reader
 linearize v(vsrc) v(pd) v(hold) v(drdy) v(xdut.xcmp.nbias) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

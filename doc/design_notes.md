@@ -80,6 +80,18 @@ and more gain would take the output common mode below 0.6 V at ff, 100 C and 1.0
 was kept, and the offset and noise figures still meet their rows. The bias current is 23.6 uA at
 ff_hot, above the plan's 10 to 20 uA.
 
+The offset and noise benches were reworked after the first circuit landed:
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The offset bench took 79 s a sample, and its offset sat on a 0.2 mV grid | It ramped the top plate at 0.4 mV a strobe over 300 strobes, so each trip point fell on the strobe grid | Two bisections of the top-plate level, each test strobe after a forcing strobe at VCM - 50 mV or VCM + 50 mV: 34 strobes, 15 s a sample on the schematic, within 0.06 mV of the ramp bench on five samples at tt (`doc/mismatch.md`) |
+| A bisection with a 0.2 or 0.5 ns step cap moved the offset by up to 0.12 mV | Larger steps flipped the latch's decisions within about 0.1 mV of the trip point | The 0.1 ns cap was kept |
+| The latch's noise first read 0.36 mV at the comparator input | With sp and sn held 0.3 V below AVDD, x1 and x2 sat near 0.35 V at 166 uA a side, so the input pair was in triode with a gain of 0.13 to the x nodes | sp and sn are held at AVDD, x1 and x2 0.2 V below it, and the pair's drain currents are read through the holding sources: 0.061 mV at tt |
+| The sequencer bench's operating point failed in 3 of 30 mismatch draws at ss_cold, with NaN on every node | Not found. A 1e12 ohm shunt recovered one draw but raised one gap by 21 to 31 ps | The bench starts from power-up (`uic`) and times its edges after 20 ns, and all 30 draws run |
+
+On the extracted core the offset bench takes 32 to 34 s of CPU time a sample, against 15 s on the
+schematic, because of the 388 fF of wiring capacitance that the extraction adds.
+
 ### Power-down leakage of the comparator core, ff_hot
 
 From `benches/blocks/comparator_pd.sp` at ff_hot, a transient read 2 us into PD.
@@ -102,11 +114,11 @@ from VREF and VCM (`signoff sim signoff/arran.toml pd --corner ff_hot`, CLK runn
 mid-scale, mean from 3 us to 4 us). This is the array side (89 nA) plus the comparator core
 (95 nA), so the blocks' own leakage tables account for it.
 
-The code error at ss_cold is 0.867 LSB (`dc`, ss_cold) although the transfer is nearly ideal.
-The offset there is -0.98 LSB and the gain error -0.10%, so the code transitions lie close to the
-code centres that the DC set uses, and a drift of 0.1 LSB across the range flips the top two codes.
-A converter with no nonlinearity at all can show up to 1 LSB on this figure when its offset falls
-half-way between codes, so the margin at this corner is small.
+The first circuit's code error at ss_cold was 0.867 LSB (`dc`, ss_cold, schematic core)
+although its transfer was nearly ideal. The offset there was -0.98 LSB and the gain error -0.10%,
+so the code transitions lay close to the code centres that the DC set uses, and a drift of 0.1 LSB
+across the range flipped the top two codes. A converter with no nonlinearity at all can show up
+to 1 LSB on this figure when its offset falls half-way between codes.
 
 The injection trim in arran_sampler (one CDAC unit from top_on onto the top plate) moved the
 converter's offset from -2 LSB at tt and ff_hot and -1 LSB at ss_cold to 0 LSB at all three
