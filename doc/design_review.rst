@@ -167,7 +167,10 @@ again on a clean clone.
      - Whole-converter runs took 713 to 830 s under a full run.
      - Blocks the next parts
      - reltol=1e-3 for every converter deck, in ``benches/converter.inc``, checked against
-       reltol=1e-4 on the top plate at every strobe of two conversions at ss_cold and ff_hot.
+       reltol=1e-4 on the top plate at every strobe of two conversions at ss_cold and ff_hot. In
+       the clean-clone CI run dc took 367 to 391 s and dc2 382 to 394 s, under the 420 s budget,
+       and wake 454 to 480 s, over it (on ``signoff/pending``). The whole run took 19 min 47 s
+       and 112 CPU-minutes.
      - The README's run-time table, from the clean-clone CI run.
    * - C7
      - ``.ci/run`` reinstalled python3-venv, which upgrades python3 on this image.
@@ -187,8 +190,8 @@ again on a clean clone.
        an option that removes them, and an operating-point failure was traced to the floating top
        plate and fixed with rshunt. The trim of the top switch's injection keeps the project's own
        inputs away from metastable decisions.
-     - ``overrange`` (the reported case) at every corner in CI. Open for inputs that nobody chose
-       and listed on ``signoff/pending``.
+     - ``benches/overrange.sp`` (the reported case), run with ``signoff sim`` at every corner,
+       since no row uses it. Open for inputs that nobody chose and listed on ``signoff/pending``.
 
 Review of the plan for the drawn core, the model and the flow
 --------------------------------------------------------------
@@ -213,7 +216,8 @@ Review of the plan for the drawn core, the model and the flow
    * - P2
      - Nine to twelve whole-converter runs of 713 to 830 s cannot fit the 30-minute aim.
      - Costs a session
-     - A budget of 420 s a whole-converter run, measured once at the end.
+     - A budget of 420 s a whole-converter run, measured once at the end: met by dc and dc2, missed
+       by wake (454 to 480 s).
      - The README's run-time table.
    * - P3
      - ``at`` cannot cross the passives' corners, and ``vdd`` alone splits the one supply.

@@ -25,76 +25,120 @@ so the bias starts while the controller synchronises PD and takes a 6-cycle firs
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), made by
-`signoff run signoff/arran.toml` at the corners named, with the controller's RTL in d_cosim. The
-corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V,
-100 C, passives bcs). AVDD and DVDD are one supply on separate pins.
+The figures below were made by the clean-clone CI run, `make test` (which runs
+`signoff run signoff/comparator.toml` and `signoff run signoff/arran.toml`), at the corners named,
+with the controller's RTL in d_cosim. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+passives wcs) and ff_hot (ff, 1.32 V, 100 C, passives bcs). AVDD and DVDD are one supply on
+separate pins. The comparator core (bias, preamp and latch) is simulated from its extracted layout
+(capacitance only) in every bench that reaches it, and the other blocks from their schematics with
+estimated wire loads. The noise deck alone uses the core's schematics.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| Code error after an endpoint fit, 16 DC inputs, 1 MS/s | 1 LSB | 0 | 0.867 | 0 | dc | met |
-| Wake-up, PD release to the first code within 1 LSB of the settled code, worst of six releases | 1.5 us | 1.17 | 1.17 | 1.17 | wake | met |
-| Bias start-up to 2%, worse of PD release and a 1 us supply ramp | 500 ns | 53 | 194 | 29 | bias | met |
-| Power-down current, AVDD + VREF + VCM | 0.5 uA | | | 0.185 | pd | met |
-| Active AVDD current at 1 MS/s | 300 uA | 62.1 | | | dc | met |
-| Comparator offset, mean + 3 sigma of 30 fixed-seed samples | 12 mV | 7.9 | 9.55 | 7.17 | offset | met (schematic; the row asks for the extracted core) |
-| SNDR at -1 dBFS near 48 kHz | 54 dB | | | | model | not built |
-| Model against transistors on the DC set | 1 LSB | | | | agree | not built |
-| Controller bench against the model | 0 failures | | | | logic | not built |
-| Unknown controller outputs after reset (Icarus) | 0 | 0 | | | reset | met |
-| Controller route violations, setup and hold slack | 0, 0 ns, 0 ns | | | | flow | not built |
-| Code error at 2 MS/s (stretch) | 1 LSB | 0 | 0.800 | 0 | dc2 | met |
-| Comparator input noise, an estimate from .noise (stretch) | 0.3 mV rms | 0.165 | 0.164 | 0.191 | noise | met |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Code error after an endpoint fit, 16 DC inputs, 1 MS/s | 1 LSB | 0 | 0 | 0 | dc | schematic blocks, extracted core | met |
+| Wake-up, PD release to the first code within 1 LSB of the reference, worst of six releases | 1.5 us | 1.17 | 1.17 | 1.17 | wake | schematic blocks, extracted core | met |
+| Bias start-up to 2%, worse of PD release and a 1 us supply ramp | 500 ns | 71 | 216 | 42 | bias | extracted core | met |
+| Power-down current, AVDD + VREF + VCM | 0.5 uA | | | 0.182 | pd | schematic blocks, extracted core | met |
+| Active AVDD current at 1 MS/s | 300 uA | 63.4 | | | dc | schematic blocks, extracted core | met |
+| Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples | 12 mV | 8.51 | 9.93 | 8.02 | offset | extracted core | met |
+| Preamp output common mode at ff, 100 C, 1.08 V (the project's own) | 0.6 V min | | | 0.625 | noise | schematic core | met |
+| SNDR at -1 dBFS near 48 kHz | 54 dB | | | | model | | not built |
+| Model against transistors on the DC set | 1 LSB | | | | agree | | not built |
+| Controller bench against the model | 0 failures | | | | logic | | not built |
+| Unknown controller outputs after reset (Icarus) | 0 | 0 | | | reset | RTL | met |
+| Controller route violations, setup and hold slack | 0, 0 ns, 0 ns | | | | flow | | not built |
+| Code error at 2 MS/s (stretch) | 1 LSB | 0 | 0 | 0 | dc2 | schematic blocks, extracted core | met |
+| Comparator input noise, an estimate from .noise (stretch) | 0.3 mV rms | 0.180 | 0.177 | 0.220 | noise | schematic core | met |
 
 Figures that no row bounds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Offset (untrimmed), LSB | -2.0 | -0.98 | -2.0 | dc |
-| Gain error (untrimmed), % | 0.00 | -0.10 | 0.00 | dc |
-| VREF current at 1 MS/s, uA | 1.24 | 1.34 | 1.14 | dc |
-| AVDD current at 1 MS/s, uA | 62.1 | 42.5 | 95.5 | dc |
-| Bias current, uA | 16.6 | 11.8 | 23.6 | bias |
-| Bias node within 2% after PD release (in the converter), ns | 52.5 | 77.5 | 37.5 | wake |
-| Mean comparator offset, mV (sigma) | -0.40 (2.50) | -0.53 (3.01) | -0.47 (2.24) | offset |
+| Offset (untrimmed), LSB | 0 | 0 | 0 | dc |
+| Gain error (untrimmed), % | 0.00 | 0.00 | 0.00 | dc |
+| VREF current at 1 MS/s, uA | 1.44 | 1.54 | 1.34 | dc |
+| AVDD current at 1 MS/s, uA | 63.4 | 43.7 | 97.0 | dc |
+| Core current (bias and preamp, strobe low), uA | 60.3 | 40.9 | 93.2 | bias |
+| Bias node within 2% after PD release (in the converter), ns | 62.5 | 97.5 | 47.5 | wake |
+| Largest difference from the wake-up reference code, LSB | 0 | 0 | 0 | wake |
+| Preamp gain | 6.28 | 5.77 | 6.03 | noise |
+| Noise of the preamp and of the latch, mV rms (schematic estimate) | 0.170, 0.061 | 0.169, 0.055 | 0.196, 0.099 | noise |
 
-`signoff run` ends SIGNOFF OPEN: every item that fails is listed in `signoff/pending`, which
-also lists the parts of the specification that are not built yet (the drawn comparator core, the
-model, the controller's flow, three planted faults and the datasheet).
+`signoff run signoff/comparator.toml` ends SIGNOFF PASS (DRC clean, LVS match, the decision time
+at 0.2 mV past the trip point 2.5, 5.2 and 1.7 ns at tt, ss_cold and ff_hot against 10 ns, and the
+dropped latch via caught by LVS). `signoff run signoff/arran.toml` ends SIGNOFF OPEN: every item
+that fails is listed in `signoff/pending`, which also lists the parts of the specification that
+are not built yet (the model, the controller's flow, two planted faults and the datasheet) and
+three open items of the project's own. The start-up fault is caught on the extracted core.
 
 ### Run times
 
-On this 8-core machine, one bench at one corner (`signoff sim signoff/arran.toml BENCH --corner
-tt`) takes:
+From the same CI run, on this 8-core machine with every run sharing it, each run's wall time:
 
-| Bench | Wall time at tt |
+| Bench | Wall time under the full run |
 |---|---|
-| dc | 10 min 11 s |
-| dc2 | 8 min 28 s |
-| wake | 9 min 16 s |
-| pd (ff_hot, its only corner) | 55 s |
-| offset, one sample | 79 s |
-| bias | 3 s |
-| noise | 1 s |
+| dc | 367 to 391 s |
+| dc2 | 382 to 394 s |
+| wake | 454 to 480 s |
+| pd (ff_hot) | 41 s |
+| offset, one sample | 29 s on average (90 samples) |
+| bias | 14 to 15 s |
+| noise | 2 s |
 
-The whole `signoff run signoff/arran.toml` took 31 min 43 s of wall time (203 CPU-minutes), over
-the 30-minute aim for CI. The 90 offset samples take more than half of the CPU time.
-The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 33 min 12 s of wall
-time (its `signoff run` 32 min 51 s of that), also over the 30-minute aim; it passed, ending
-SIGNOFF OPEN with the same figures as above.
+The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 19 min 47 s of wall
+time and 112 CPU-minutes (6,714 s of user and system time), within the 30-minute aim and the
+150 CPU-minute budget. Each whole-converter run has a budget of 420 s under a full run, so that
+the agreement runs still to come fit two rounds of 8 workers. dc and dc2 meet it, and wake, at
+454 to 480 s, does not. It is listed in `signoff/pending`.
+
+The inputs beyond the range (`benches/overrange.sp`, VREF + 50 mV and then -50 mV) are a bench of
+the project's own with no row, so `signoff run` does not run it. With `signoff sim
+signoff/arran.toml overrange --corner CORNER` it gives code 1023 above VREF and code 0 below
+ground at tt, ss_cold and ff_hot.
 
 ## Building and testing
 
 You need the tools that this machine provides on its PATH: ngspice 45 (with d_cosim and
-`ngspice vlnggen`), Verilator, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository
-but the project needs it: `make test` ends by running it, and only its last line, SIGNOFF PASS,
-is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`ngspice vlnggen`), Verilator, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen,
+the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is not
+part of this repository but the project needs it: `make test` ends by running it on both
+configurations, and only its last line, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 ```
-make          # builds everything from source: the CDAC netlist, the DC stimulus, the d_cosim library
-make test     # pytest, the controller's Icarus tests, then signoff run on signoff/arran.toml
+make          # builds everything from source: the CDAC netlist, the DC stimulus, the d_cosim library, the core's GDS
+make convert  # converts five inputs at tt on transistors and prints each code as it comes (about a minute)
+make test     # pytest, the controller's Icarus tests, the layout rules, then signoff run on both configurations
 ```
 
-`.ci/run` installs the packages it uses, runs `make` and `make test`, and prints
+`make convert` runs the schematic netlists with the kit's typical models in `build/convert/`:
+
+```
+VIN 0.100 V: code  127 (ideal  127.5)
+VIN 0.250 V: code  319 (ideal  319.5)
+```
+
+`.ci/run` installs the packages that are missing, runs `make` and `make test`, and prints
 `signoff/pending`.
+
+Longer runs are make targets outside CI, with their results recorded in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | every block's shortest bench at the corner crossings | `doc/crossings.md` |
+| `make offset-200` | the offset bench over 200 fixed-seed samples at tt | `doc/mismatch.md` |
+| `make dc-mismatch` | the whole converter's DC set over 8 samples at tt and ss_cold | `doc/mismatch.md` |
+| `make layout-png` | the picture of the drawn core in `doc/comparator_layout.png` | |
+
+## Comparator core layout
+
+The comparator core (bias, preamplifier and latch) is drawn by `layout/comparator.py` from the
+kit's PCells as one cell, `arran_comparator`, 66.5 by 73.9 um (4915 um^2). The preamp and latch
+input pairs are common-centroid with dummies, the preamp loads and bias mirror are matched, and
+the latch is a mirror image about its axis with the twin signal tracks mirrored and shielded.
+`signoff/comparator.toml` signs the core off alone (DRC, LVS, capacitance extraction and its
+decision time at tt, ss_cold and ff_hot), and `signoff/arran.toml` simulates its extracted
+netlist in every bench that reaches it. The noise deck alone keeps the schematics.
+`layout/rules.py` measures LU.b and the spacing beside wide metal on it (`make rules`).
+
+![The drawn comparator core](doc/comparator_layout.png)

@@ -89,6 +89,10 @@ The offset and noise benches were reworked after the first circuit landed:
 | The latch's noise first read 0.36 mV at the comparator input | With sp and sn held 0.3 V below AVDD, x1 and x2 sat near 0.35 V at 166 uA a side, so the input pair was in triode with a gain of 0.13 to the x nodes | sp and sn are held at AVDD, x1 and x2 0.2 V below it, and the pair's drain currents are read through the holding sources: 0.061 mV at tt |
 | The sequencer bench's operating point failed in 3 of 30 mismatch draws at ss_cold, with NaN on every node | Not found. A 1e12 ohm shunt recovered one draw but raised one gap by 21 to 31 ps | The bench starts from power-up (`uic`) and times its edges after 20 ns, and all 30 draws run |
 
+On the extracted core the offset row reads 8.51, 9.93 and 8.02 mV at tt, ss_cold and ff_hot (30
+samples each, clean-clone CI run). At ss_cold that is 17% below the 12 mV limit, short of the 20%
+margin aimed at. The input pairs were not enlarged, since the layout was drawn around them.
+
 On the extracted core the offset bench takes 32 to 34 s of CPU time a sample, against 15 s on the
 schematic, because of the 388 fF of wiring capacitance that the extraction adds.
 
@@ -135,14 +139,16 @@ an LSB, times the array's attenuation, from the comparator's trip point.
 | XSPICE's trtol of 1 (set wherever a bridge or d_cosim is present), restored to 7 with `xtrtol`, was a third faster | It let the latch's regeneration be under-resolved: at ff_hot a residue of -0.58 LSB was decided as positive | Dropped. trtol stays at ngspice's value of 1 for these decks |
 | Trapezoidal integration at reltol=1e-3 | 20% faster, but the top plate moved 0.04 LSB from the reltol=1e-4 run, twice as far as with Gear | Gear is kept |
 | The KLU solver | It was many times slower on the converter (0.13 us simulated in the time SPARSE took for 3.5 us) | SPARSE is kept |
-| The converter's operating point failed at ss_cold once the core was extracted (gmin and source stepping and the transient operating point all failed, with NaN on the top plate) | d_cosim's outputs read 0 until its first step, which the output inverters turn into hold, so the top switch is off and the top plate has no DC path | `.option rshunt=1e13` in `benches/converter.inc` (65 fA at VCM). The operating point then converged at once |
+| The converter's operating point failed at ss_cold once the core was extracted (gmin and source stepping and the transient operating point all failed, with NaN on the top plate) | d_cosim's outputs read 0 until its first step, which the output inverters turn into hold, so the top switch is off and the top plate has no DC path | `.option rshunt=1e13` in `benches/converter.inc` (65 fA at VCM). The operating point then converged at tt, ss_cold and ff_hot, at ss_cold by source stepping |
+| The operating point still failed in 2 of 8 DC mismatch draws at ss_cold, with NaN spreading from node to node and the kit's rppd model warning that its vmax was exceeded | Not found. itl1=1000, gminsteps, srcsteps and their combination all failed | The DC mismatch run starts its deck from power-up (`tran ... uic`), and all 16 draws ran. The nominal decks keep their operating point: from power-up the first conversion at 2 MS/s and ss_cold was not settled (dc2 code error 4.66 LSB) and a PD glitch at power-up read as a release in the wake record |
 | Transient aborts with "Timestep too small" and a step of 6.25e-21 s | The step is ngspice's minimum (1e-11 of the 5 ns maximum step) cut by 8 once more, so Newton failed at every step down to the minimum. Both aborts seen here came while the latch regenerated, 0.8 to 2.7 ns after a strobe. At 1.25265 us in the dc deck at ss_cold (extracted core, before rshunt) the input was within 0.2 mV of the trip point, with sp and sn near the metastable point, and gmin=1e-11, rshunt, looser abstol and vntol or a 2 ns step limit each let the run through, while reltol=1e-4 and trapezoidal integration did not. At 15.7508 us in a trial netlist run with trtol=7 the input was 173 mV, and the abort stayed at the same instant with itl4=50, gmin=1e-11, rshunt=1e12, abstol=1e-10 with vntol=1e-5, and a 2 ns step limit | Not found. The trim keeps every decision of the project's own inputs at least a third of a millivolt from the trip point, and trtol=7 is no longer used. No abort was seen with the settings now in use, but inputs that nobody chose can still meet one, so this stays on signoff/pending |
 
 The case reported before this work (0.85 V, then -50 mV from the dc deck's first input step, at
 ss_cold) ran to the end on the landed tree, both with ngspice alone and through `signoff sim`,
 so its cause could not be examined. Its decisions are all far from the trip point, so it is not the
-metastable case above. It is kept as `benches/overrange.sp`, a bench at every corner in CI, which
-also gives the codes of inputs beyond the range. The dc decks now step VIN a quarter cycle clear
+metastable case above. It is kept as `benches/overrange.sp`, a bench of the project's own that
+also gives the codes of inputs beyond the range. No row uses it, so `signoff run` skips it; with
+`signoff sim` it ran through at tt, ss_cold and ff_hot, giving 1023 and 0. The dc decks now step VIN a quarter cycle clear
 of every CLK edge, so no two sources set the same breakpoint. That change was not shown to matter.
 
 ## Comparator layout

@@ -135,8 +135,9 @@ sample-to-sample sigma of each gap is 4 to 16 ps at ff_hot and 14 to 44 ps at ss
 `make dc-mismatch` runs the whole converter's DC set (array, sampler, switches, sequencer and the
 extracted comparator core together, with the controller in d_cosim) over 8 fixed-seed samples at
 tt and at ss_cold, 4 at a time, through `benches/dc_mismatch.py`. The script writes a development
-configuration with sampled rows, runs `signoff sim`, and tabulates each sample's figures from the
-dc reader. Each sample also runs `benches/blocks/capmatch.sp`, which measures two unit capacitors
+configuration with sampled rows and a copy of the dc deck that starts from power-up (`uic`),
+because two draws at ss_cold found no operating point, runs `signoff sim`, and tabulates each
+sample's figures from the dc reader. Each sample also runs `benches/blocks/capmatch.sp`, which measures two unit capacitors
 of the array: they differ by -1.95% to +2.54% over the samples (sigma 1.54%), so the kit's
 cap_cmim mismatch is drawn for every instance, as the CDAC's 1024 separate units need. Sample k
 draws the same mismatch at both corners.
