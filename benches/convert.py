@@ -9,6 +9,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.linearity import ideal_code  # noqa: E402
+
 FOLDER = ROOT / "build" / "convert"
 LEVELS = [0.1, 0.25, 0.4, 0.55, 0.7]
 VDD = 1.2
@@ -104,8 +107,8 @@ def main():
                 level = LEVELS[len(codes)]
                 code = int(found.group(1))
                 codes.append(code)
-                ideal = level / VREF * 1024 - 0.5
-                print(f"VIN {level:.3f} V: code {code:4d} (ideal {ideal:6.1f})", flush=True)
+                print(f"VIN {level:.3f} V: code {code:4d} (ideal {ideal_code(level, VREF):6.1f})",
+                      flush=True)
         status = process.wait()
 
     if status != 0 or len(codes) != len(LEVELS):
