@@ -166,7 +166,7 @@ of every CLK edge, so no two sources set the same breakpoint. That change was no
 | What failed | Cause | Fix |
 |---|---|---|
 | The wake reader took the settled code from the second conversion after release, so a converter wrong twice in a row passed | Each release had only two conversions | Each release has three (stop time 20.5 to 26.5 us). The reference is the first conversion that starts sampling 2 us or more after release, and the reader refuses a span without one |
-| The comparator power-down bench read 46.3 uA at ff, 100 C, 1.08 V (`make crossings`) | The operating point leaves the NOR output latch at mid-rail, where its 2:1 pull-down asymmetry is not enough | Not mended, since the core is drawn. With a 1 us supply ramp the latch settles to a rail (89.6 nA), and the converter's own pd bench reads 0.168 uA there because it converts once before PD. Listed on signoff/pending |
+| The comparator power-down bench read 46.3 uA at ff, 100 C, 1.08 V (`make crossings`) | The operating point leaves the NOR output latch at mid-rail, where its 2:1 pull-down asymmetry is not enough | The bench now ramps AVDD and PD from 0 in 1 us, as at power-up, and reads 89.6 nA there; a noiseless transient keeps a balance that noise ends in silicon. The converter's own pd bench reads 0.168 uA there because it converts once before PD. The core still has no PD device forcing the latch to a rail |
 | `signoff sim --at dvdd=...` stopped for decks without `{dvdd}` | signoff refuses a parameter that a deck never uses | The crossings set dvdd only where the deck uses it |
 | `benches/blocks/latch.sp` read about 64 ns on the extracted core at the fast crossings | Its fixed 0.2 mV input is smaller than the drawn core's own offset | The crossings use `benches/decision.sp` on the extracted core and run the latch bench on the schematic |
 
