@@ -87,7 +87,6 @@ module arran_sar (
       hold       <= 1'b0;
       strobe_en  <= 1'b0;
       bits_delta <= 10'd0;
-      drdy       <= 1'b0;
     end else if (!warm) begin
       warm <= 1'b1;
     end else begin
@@ -95,7 +94,15 @@ module arran_sar (
       hold       <= cycle_next > LAST_SAMPLE;
       strobe_en  <= cycle_next >= FIRST_BIT;
       bits_delta <= bits_next ^ PRESET;
-      drdy       <= cycle == LAST_BIT;
+    end
+  end
+
+  // Ready pulse, cleared by RST_N alone
+  always_ff @(negedge clk or negedge rst_sync) begin
+    if (!rst_sync) begin
+      drdy <= 1'b0;
+    end else begin
+      drdy <= cycle == LAST_BIT;
     end
   end
 

@@ -100,11 +100,13 @@ module tb_arran_sar;
     return (target & mask) | (10'd1 << (9 - bit_cycle));
   endfunction
 
-  task automatic check_outputs(input string where);
+  task automatic check_outputs(input string where, input logic keep_drdy = 1'b0,
+                               input logic drdy_now = 1'b0);
     int t, bit_cycle;
     logic e_hold, e_strobe, e_drdy;
     t = edges - 2;
     expected(t, e_hold, e_strobe, e_drdy, bit_cycle);
+    if (keep_drdy) e_drdy = drdy_now;
     // Icarus returns a wrong $isunknown for a concatenation, so reduce instead
     check((^{hold, strobe_en, bits, code, drdy}) !== 1'bx, {where, ": unknown output"});
     check(hold === e_hold, $sformatf("%s: hold, cycle %0d", where, t));
@@ -145,11 +147,23 @@ module tb_arran_sar;
   end
 
   // Outputs go to their idle state as soon as PD or RST_N is asserted
+  // A ready pulse already under way runs to its falling edge, so that PD never cuts it short.
   always @(posedge sleep) begin
+    logic by_pd;
+    by_pd = rst_n;
     edges = 0;
     last_drdy_valid = 1'b0;
     #1;
-    if (checking) check_outputs("asynchronous entry");
+    if (checking) check_outputs("asynchronous entry", by_pd && rst_n, drdy);
+  end
+
+  // A ready pulse lasts one whole cycle unless RST_N ends it
+  realtime drdy_rise = 0.0;
+  always @(posedge drdy) drdy_rise = $realtime;
+  always @(negedge drdy) begin
+    if (checking && rst_n)
+      check($realtime - drdy_rise == PERIOD,
+            $sformatf("drdy pulse of %0.1f ns", $realtime - drdy_rise));
   end
 
   always @(negedge rst_n) code_model = 10'd0;

@@ -1,0 +1,105 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SPEC = importlib.util.spec_from_file_location("flow", ROOT / "benches" / "flow.py")
+flow = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(flow)
+
+
+def test_known_setup_report():
+    assert flow.worst_slack((CASES / "flow_slow_setup.rpt").read_text(), "slow") == 1.7006
+
+
+def test_known_hold_report():
+    assert flow.worst_slack((CASES / "flow_fast_hold.rpt").read_text(), "fast") == 0.0757
+
+
+def test_negative_slack():
+    text = (CASES / "flow_fast_hold.rpt").read_text().replace(
+        "0.0757   slack (MET)", "-0.0421   slack (VIOLATED)")
+    assert flow.worst_slack(text, "fast") == -0.0421
+
+
+def test_report_of_another_corner_fails():
+    with pytest.raises(flow.ReportError):
+        flow.worst_slack((CASES / "flow_fast_hold.rpt").read_text(), "slow")
+
+
+def test_garbled_slack_fails():
+    text = (CASES / "flow_slow_setup.rpt").read_text().replace("1.7006   slack", "1.7O06   slack")
+    with pytest.raises(flow.ReportError):
+        flow.worst_slack(text, "slow")
+
+
+@pytest.mark.parametrize("text", ["", "No paths found.\n"])
+def test_empty_report_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.worst_slack(text, "slow")
+
+
+@pytest.mark.parametrize("slacks", [{"slow": 0.3167, "fast": 0.0757},
+                                    {"fast": 0.0757, "slow": 0.3167}])
+def test_worst_corner_either_order(slacks):
+    assert flow.worst_of(slacks) == ("fast", 0.0757)
+
+
+@pytest.mark.parametrize("slacks", [{"slow": -0.2, "fast": 0.1}, {"fast": 0.1, "slow": -0.2}])
+def test_negative_corner_is_worst(slacks):
+    assert flow.worst_of(slacks) == ("slow", -0.2)
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow.ReportError):
+        flow.worst_of({})
+
+
+def test_known_route_log():
+    assert flow.route_violations((CASES / "flow_route.log").read_text(), "") == 0
+
+
+def test_route_violations_left():
+    log = (CASES / "flow_route.log").read_text().replace(
+        "Number of violations = 0.", "Number of violations = 2.")
+    report = "violation type: Short\n  srcs: net1 net2\nviolation type: Metal2.a\n  srcs: net3\n"
+    assert flow.route_violations(log, report) == 2
+
+
+def test_antenna_violations_count():
+    log = (CASES / "flow_route.log").read_text().replace(
+        "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
+        "[INFO ANT-0002] Found 0 net violations.",
+        "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
+        "[INFO ANT-0002] Found 3 net violations.")
+    assert flow.route_violations(log, "") == 3
+
+
+def test_route_report_disagreeing_with_log_fails():
+    with pytest.raises(flow.ReportError):
+        flow.route_violations((CASES / "flow_route.log").read_text(), "violation type: Short\n")
+
+
+def test_route_log_without_count_fails():
+    with pytest.raises(flow.ReportError):
+        flow.route_violations("[INFO DRT-0194] Start detail routing.\n", "")
+
+
+def test_route_log_without_antenna_check_fails():
+    log = "[INFO DRT-0199]   Number of violations = 0.\n"
+    with pytest.raises(flow.ReportError):
+        flow.route_violations(log, "")
+
+
+def test_known_cells():
+    assert flow.read_cells((CASES / "flow_cells.rpt").read_text()) == (208, 3104.44)
+
+
+@pytest.mark.parametrize("text", ["", "cells 208\n", "cells 208\narea_um2 abc\n",
+                                  "cells 0\narea_um2 1.0\n", "cells 2.5\narea_um2 1.0\n",
+                                  "cells 208\ncells 208\narea_um2 1.0\n"])
+def test_garbled_cells_fail(text):
+    with pytest.raises(flow.ReportError):
+        flow.read_cells(text)
