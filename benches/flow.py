@@ -31,6 +31,8 @@ read_db $::env(ARRAN_RESULTS)/6_final.odb
 read_sdc $::env(ARRAN_RESULTS)/6_final.sdc
 read_spef -corner slow $::env(ARRAN_RESULTS)/6_final.spef
 read_spef -corner fast $::env(ARRAN_RESULTS)/6_final.spef
+check_setup -verbose -unconstrained_endpoints -no_input_delay -no_clock -multiple_clock \
+  -loops -generated_clocks > $::env(ARRAN_STA)/check_setup.rpt
 foreach corner {slow fast} {
   report_checks -path_delay max -scenes $corner -digits 4 > $::env(ARRAN_STA)/${corner}_setup.rpt
   report_checks -path_delay min -scenes $corner -digits 4 > $::env(ARRAN_STA)/${corner}_hold.rpt
@@ -57,6 +59,11 @@ SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 CORNER = re.compile(r"^Corner: (\S+)\s*$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
+SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
+
+# PD and RST_N are asynchronous and false-pathed, so only they may lack an input delay
+UNTIMED_INPUTS = {"pd", "rst_n"}
 CELLS_LINE = re.compile(r"^(cells|area_um2) (\d+(?:\.\d+)?)$")
 
 
@@ -106,9 +113,30 @@ def route_violations(route_log, drc_report):
         raise ReportError(f"the route log counts {final} violations, its report lists {listed}")
     tail = route_log[route_log.rfind("[INFO DRT-0199]"):]
     antennas = ANTENNA_COUNT.findall(tail)
-    if not antennas:
+    pins = ANTENNA_PINS.findall(tail)
+    if not antennas or not pins:
         raise ReportError("no antenna check after detailed routing")
-    return final + int(antennas[-1])
+    return final + int(antennas[-1]) + int(pins[-1])
+
+
+def setup_problems(text):
+    """What check_setup finds beyond the two asynchronous inputs, as a list of lines."""
+    problems = []
+    lines = [line.rstrip() for line in text.splitlines() if line.strip()]
+    index = 0
+    while index < len(lines):
+        match = SETUP_WARNING.match(lines[index])
+        if not match:
+            raise ReportError(f"garbled check_setup line: {lines[index]!r}")
+        count, what = int(match.group(1)), match.group(2)
+        listed = [line.strip() for line in lines[index + 1:index + 1 + count]]
+        if len(listed) != count or any(SETUP_WARNING.match(line) for line in listed):
+            raise ReportError(f"check_setup lists fewer than {count} {what}")
+        index += 1 + count
+        if what == "input ports missing set_input_delay" and set(listed) <= UNTIMED_INPUTS:
+            continue
+        problems.append(f"{count} {what}: {' '.join(listed)}")
+    return problems
 
 
 def read_cells(text):
@@ -175,6 +203,13 @@ def measure(work):
         if line not in sdc:
             fail(f"the routed design's SDC lacks '{line}'")
     sta = run_sta(work, orfs)
+
+    try:
+        problems = setup_problems((sta / "check_setup.rpt").read_text())
+    except (OSError, ReportError) as error:
+        fail(str(error))
+    if problems:
+        fail("the constraints leave paths untimed: " + "; ".join(problems))
 
     try:
         violations = route_violations((orfs / LOGS / "5_2_route.log").read_text(),

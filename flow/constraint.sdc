@@ -23,6 +23,8 @@ set_timing_derate -late 1.05
 # Comparator decision
 # The latch fires on the rising edge and its output is taken on the next falling edge, so
 # cmp is given the comparator's decision time after the rising edge.
+# Its hold check falls on the previous falling edge, so it bounds nothing. cmp is safe after
+# the capturing edge because the latch's SR stage holds it until the next strobe.
 set_input_delay -max 10.0 -clock clk [get_ports cmp]
 set_input_delay -min 0.0 -clock clk [get_ports cmp]
 

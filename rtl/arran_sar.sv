@@ -33,6 +33,8 @@ module arran_sar (
   logic [9:0] bits_next;
   logic [3:0] bit_index;
   logic [3:0] cycle_next;
+  logic       last_bit;
+  logic [9:1] decided;
 
   // Reset synchroniser for the code register
   always_ff @(negedge clk or negedge rst_n) begin
@@ -97,12 +99,26 @@ module arran_sar (
     end
   end
 
+  // Decided bits, kept apart from the conversion's asynchronous clear
+  // PD clears bits at any instant, so near the last edge the code could mix cleared and
+  // decided bits. The code is loaded from this copy, taken one edge earlier, and the ready
+  // pulse and the code load share one decode of the cycle.
+  always_ff @(negedge clk or negedge rst_sync) begin
+    if (!rst_sync) begin
+      decided <= 9'd0;
+    end else begin
+      decided <= bits_next[9:1];
+    end
+  end
+
+  assign last_bit = cycle == LAST_BIT;
+
   // Ready pulse, cleared by RST_N alone
   always_ff @(negedge clk or negedge rst_sync) begin
     if (!rst_sync) begin
       drdy <= 1'b0;
     end else begin
-      drdy <= cycle == LAST_BIT;
+      drdy <= last_bit;
     end
   end
 
@@ -110,8 +126,8 @@ module arran_sar (
   always_ff @(negedge clk or negedge rst_sync) begin
     if (!rst_sync) begin
       code <= 10'd0;
-    end else if (cycle == LAST_BIT) begin
-      code <= {bits[9:1], cmp};
+    end else if (last_bit) begin
+      code <= {decided, cmp};
     end
   end
 

@@ -103,3 +103,37 @@ def test_known_cells():
 def test_garbled_cells_fail(text):
     with pytest.raises(flow.ReportError):
         flow.read_cells(text)
+
+
+def test_antenna_pin_violations_count():
+    log = (CASES / "flow_route.log").read_text()
+    head, tail = log.rsplit("[INFO ANT-0001] Found 0 pin violations.", 1)
+    log = head + "[INFO ANT-0001] Found 4 pin violations." + tail
+    assert flow.route_violations(log, "") == 4
+
+
+ASYNC_ONLY = "Warning: There are 2 input ports missing set_input_delay.\n  pd\n  rst_n\n"
+
+
+def test_setup_check_with_only_asynchronous_inputs():
+    assert flow.setup_problems(ASYNC_ONLY) == []
+    assert flow.setup_problems("") == []
+
+
+def test_setup_check_finds_an_untimed_input():
+    text = "Warning: There are 3 input ports missing set_input_delay.\n  cmp\n  pd\n  rst_n\n"
+    assert flow.setup_problems(text) == ["3 input ports missing set_input_delay: cmp pd rst_n"]
+
+
+def test_setup_check_finds_unconstrained_endpoints():
+    text = ASYNC_ONLY + "Warning: There are 2 unconstrained endpoints.\n  drdy\n  hold\n"
+    assert flow.setup_problems(text) == ["2 unconstrained endpoints: drdy hold"]
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: There are 3 unconstrained endpoints.\n  drdy\n",
+    "unconstrained endpoints: drdy\n",
+])
+def test_garbled_setup_check_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.setup_problems(text)

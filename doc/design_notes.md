@@ -15,6 +15,14 @@ leakage table of every block in power-down. Figures name the command and corner 
 | Vectors vanished after `linearize` | `linearize` makes a new plot | Vectors are defined after it |
 | hold, strobe_en and every bit read high for the first nanosecond | d_cosim outputs stay at 0 until the model's first step, and the wrapper's outputs are inverted | Harmless inside reset; the smoke bench measures widths after the first rise |
 | The testbench's phase wait raced the model's edge counter | Both were read on the same edge | The testbench waits 1 ns |
+| The cocotb controller bench counted 33 failed checks, all in a DRDY cycle (`signoff sim signoff/arran.toml logic`) | PD cleared DRDY at once through the awake pair, so PD asserted in the ready cycle cut a finished conversion's pulse to 2 to 55 ns, a runt that a host can miss | DRDY has a register of its own, cleared only by the synchronised RST_N, so a ready pulse always lasts one cycle. `tests/rtl/tb_arran_sar.sv` now checks every pulse's width (the old RTL fails it with a 5 ns pulse), and the bench reads 0 failures |
+| The first flow inserted 48 hold buffers at 36 endpoints | Hold used the setup's 0.2 ns clock uncertainty, plus a 0.1 ns repair margin | A hold uncertainty of 0.1 ns and a margin of 0.05 ns gave 2 buffers and 0.0757 ns of hold slack at the fast corner (`signoff sim signoff/arran.toml flow`) |
+| `report_worst_slack -corner` stopped with STA-0562 | This OpenROAD's OpenSTA calls its corners scenes | `report_checks -scenes` is used |
+| The route DRC report and the antenna report were empty files after a clean route | The router writes entries only for violations | The reader takes the final violation count from the route log and requires the report to list as many |
+| A PD edge 1 to 2.5 ns before the edge that ends a conversion could flag a mixed code as ready (read from the routed design's delays at the slow corner, not simulated) | PD clears the trial bits and the cycle count asynchronously, and the code register's input followed the bits 0.7 ns sooner than DRDY's followed the count | The code is loaded from a copy of the decided bits taken one edge earlier, which PD does not clear, and DRDY and the code load share one decode of the cycle. A gate-level run of that window was not made |
+| The flow bench would have passed with the cmp or output delays dropped, the worst path then being an internal one with 29 ns of slack | It checked only the derate lines of the routed design's SDC | It runs `check_setup` and fails on any warning beyond pd and rst_n lacking an input delay, and counts antenna pin violations too |
+| cocotb stopped with AttributeError on a 1-bit signal | cocotb 2 returns a Logic for one bit, not a LogicArray | One helper reads either |
+| cocotb refused a 39.0625 ns Timer | A 1 ps precision cannot hold it | The bench compiles with 1 fs precision |
 
 The controller's registers all reset to 0, because that is also the state the compiled model starts
 in inside d_cosim, where it sees no reset edge at time zero. The PD synchroniser is therefore
@@ -169,4 +177,5 @@ of every CLK edge, so no two sources set the same breakpoint. That change was no
 | The comparator power-down bench read 46.3 uA at ff, 100 C, 1.08 V (`make crossings`) | The operating point leaves the NOR output latch at mid-rail, where its 2:1 pull-down asymmetry is not enough | The bench now ramps AVDD and PD from 0 in 1 us, as at power-up, and reads 89.6 nA there; a noiseless transient keeps a balance that noise ends in silicon. The converter's own pd bench reads 0.168 uA there because it converts once before PD. The core still has no PD device forcing the latch to a rail |
 | `signoff sim --at dvdd=...` stopped for decks without `{dvdd}` | signoff refuses a parameter that a deck never uses | The crossings set dvdd only where the deck uses it |
 | `benches/blocks/latch.sp` read about 64 ns on the extracted core at the fast crossings | Its fixed 0.2 mV input is smaller than the drawn core's own offset | The crossings use `benches/decision.sp` on the extracted core and run the latch bench on the schematic |
+| The wake bench takes 454 to 480 s a corner under a full run, over the 420 s budget of a whole-converter run | Its six releases of three conversions each are 18 conversions, against the dc deck's 16, and every conversion costs the same PSP evaluations | Three attempts, none kept. XSPICE's trtol of 7 was a third faster but decided a residue of -0.58 LSB as positive at ff_hot. KLU ran the dc deck at tt past 500 s, where SPARSE took 377 s, and was stopped. Half the sleep between releases (0.5 us, 23.5 us simulated) took 455 s at tt alone, no faster, because the sleeping CLK cycles cost little. The bench keeps six releases and 1 us of sleep, and stays on signoff/pending |
 
