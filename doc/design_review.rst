@@ -24,8 +24,9 @@ First review
      - Blocks code_error
      - Bit k is 2^k instances of one 1.14 um unit and C_T is one more, typed out by
        ``cells/make_cdac.py``.
-     - ``dc`` at tt, ss_cold and ff_hot (cap corners wcs and bcs). The model's test of unit counts
-       read from the netlist is not yet written; it comes with the model.
+     - ``dc`` at tt, ss_cold and ff_hot (cap corners wcs and bcs), and
+       ``test_committed_array_has_binary_unit_counts`` in ``tests/test_model.py``, which reads the
+       unit counts from the committed netlist. The model takes its bit weights from the same count.
    * - R2
      - With PD reaching the bias only through the synchroniser, the bias had 250 ns before the
        first MSB strobe, against its own 300 ns start-up budget.
@@ -52,7 +53,7 @@ First review
      - Blocks wakeup
      - PD and RST_N synchronisers as in the second review's case 1 below.
      - ``make rtl-test`` (PD in every cycle of a conversion, short PD pulses, RST_N released on
-       each CLK phase) and ``reset``.
+       each CLK phase), ``reset``, and the cocotb bench ``logic`` against the model.
    * - R6
      - A tail current that rises with temperature empties the preamp's headroom at 100 C and
        1.08 V.
@@ -239,4 +240,63 @@ Review of the plan for the drawn core, the model and the flow
        injection. The offset moved from -1 to -2 LSB to 0 LSB at every corner, and the code error
        to 0 LSB.
      - ``dc`` at every corner, and ``make dc-mismatch`` (8 samples at tt and ss_cold).
+
+Review of the model, the controller and its flow
+------------------------------------------------
+
+A reviewer who had no part in the work read the specification, the plan, the earlier reviews,
+the controller's change, the flow and its bench, the cocotb bench and the model with its benches,
+and timed the routed controller with OpenSTA. No converter deck and no ``signoff run`` was run
+for the review, and no gate-level simulation was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The controller bench was committed before the model that it imports, so a clean clone of
+       that commit could not run it.
+     - Blocks logic_bench
+     - The model landed in the next commit, before any CI run.
+     - ``logic`` in the clean-clone CI run.
+   * - M2
+     - PD 1 to 2.5 ns before the edge that ends a conversion clears the trial bits before the
+       cycle count (0.2 ns against 0.9 ns at the slow corner), so DRDY could rise with a code
+       that mixes cleared and decided bits.
+     - Costs margin
+     - The code is loaded from a copy of the decided bits taken one edge earlier, which PD does
+       not clear, and DRDY and the code load share one decode of the cycle.
+     - ``make rtl-test`` and ``logic`` for the function. The window itself needs a gate-level run,
+       which was not made.
+   * - M3
+     - The flow bench checked only the derate lines, so a lost input or output delay would have
+       left a positive slack from an internal path.
+     - Costs margin
+     - ``benches/flow.py`` runs ``check_setup`` and fails on anything beyond pd and rst_n lacking
+       an input delay.
+     - ``flow``, and ``tests/test_flow_report.py``.
+   * - M4
+     - The hold check on cmp falls on the previous falling edge and bounds nothing.
+     - Cosmetic
+     - The SDC says that cmp is held after the capturing edge by the latch's SR stage.
+     - Reading of ``flow/constraint.sdc``.
+   * - M5
+     - The model's sample time was four cycles, against the RTL's five.
+     - Cosmetic
+     - Five cycles (312.5 ns). No figure moved, since the residue is below e^-67 either way.
+     - ``model`` at every corner.
+   * - M6
+     - The route count left out antenna pin violations.
+     - Cosmetic
+     - They are counted with the net violations.
+     - ``flow``, and ``tests/test_flow_report.py``.
+
+The reviewer worked the model's top-plate equation, its decision sense, kT/C, the injection
+charge, the offset's sign, the linearity and SNDR code, and the DRDY change through PD in every
+cycle, and found them sound.
 
