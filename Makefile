@@ -1,11 +1,21 @@
 # Arran build and test
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-PYTHON ?= python3
+PYTHON ?= $(if $(wildcard $(ROOT)/build/venv/bin/python),$(ROOT)/build/venv/bin/python,python3)
 SIGNOFF ?= signoff
 
-.PHONY: all generated check-generated convert test pytest signoff crossings dc-mismatch clean
+.PHONY: all generated check-generated convert test pytest signoff crossings dc-mismatch clean venv
 
 all: generated cosim layout
+
+# Python for the tests, the model and the controller bench
+VENV := $(ROOT)/build/venv
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q pytest numpy==2.4.6 cocotb==2.1.0
+	touch $@
 
 include rtl/Makefile.inc
 
@@ -62,3 +72,25 @@ rules: layout
 
 clean:
 	rm -rf build
+
+# datasheet plots from the wake and model runs at tt, drawn with matplotlib from a venv of their own
+PLOTS_VENV := build/plots-venv
+
+$(PLOTS_VENV)/installed:
+	python3 -m venv --system-site-packages $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install matplotlib
+	touch $@
+
+.PHONY: plots
+plots: all $(PLOTS_VENV)/installed
+	$(SIGNOFF) sim signoff/arran.toml wake --corner tt --out build/plots/wake
+	$(SIGNOFF) sim signoff/arran.toml model --corner tt --out build/plots/model
+	$(PLOTS_VENV)/bin/python doc/plots.py --wake build/plots/wake --model build/plots/model
+
+# controller bench against the model in cocotb, and the controller through the stock flow
+.PHONY: logic flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	flow/run.sh build/flow

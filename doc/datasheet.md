@@ -1,0 +1,281 @@
+# Arran datasheet
+
+Arran is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG13G2. You use it to
+sample on-die supply and sensor voltages between telemetry bursts, so it is built to sleep. When
+you release PD it returns its first valid code within 1.17 us (limit 1.5 us), and while PD is
+asserted it draws 0.182 uA from AVDD, VREF and VCM together at ff, 100 C and 1.32 V.
+
+The converter is single-ended. A binary cap_cmim array of 1024 unit capacitors (bit k has 2^k
+units, plus one terminating unit) samples VIN on its bottom plates while its top plate is held at
+VCM. The bit switches then throw each bottom plate to ground or VREF, and the comparator tests the
+top plate against VCM, MSB first. Full scale is VREF (0.8 V), so 1 LSB is 781 uV. Arran has no
+trim, so its offset and gain error are reported, not bounded.
+
+Every figure below names the run that made it. Most come from the clean-clone CI run, which runs
+`signoff run signoff/arran.toml` at the three corners of the specification:
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | 0 C | worst case (wcs) |
+| ff_hot | fast | 1.32 V | 100 C | best case (bcs) |
+
+In every whole-converter bench the comparator core (bias, preamplifier and latch) is simulated
+from its extracted layout (capacitance only), the other blocks from their schematics with
+estimated wire loads, and the controller's RTL runs in d_cosim.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD, AVSS | supply | Analog supply, 1.08 to 1.32 V. It also powers the switch drivers, which stay on in power-down. |
+| DVDD, DVSS | supply | Controller supply. Tie it to the same supply as AVDD, on its own pins. |
+| VREF | analog in | Reference, 0.8 V. It sets full scale. |
+| VCM | analog in | Comparator reference and top-plate level, 0.65 V. |
+| VIN | analog in | Input, 0 to VREF. |
+| CLK | digital in | Conversion clock, 16 cycles a conversion (16 MHz for 1 MS/s). |
+| RST_N | digital in | Active-low reset. It acts at once and is released through a two-flop synchroniser. |
+| PD | digital in | Power-down, active high. It gates the analog at once and reaches the controller through a two-flop synchroniser. |
+| DOUT[9:0] | digital out | Output code, straight binary (0 near ground, 1023 near VREF). |
+| DRDY | digital out | One-cycle pulse that marks a new code on DOUT. |
+
+CLK, RST_N, PD, DOUT and DRDY use DVDD levels.
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| AVDD = DVDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 100 | C |
+| VREF, from your own source | | 0.8 | | V |
+| VCM, from your own source | | 0.65 | | V |
+| VIN | 0 | | VREF | V |
+| CLK frequency for 1 MS/s | | 16 | | MHz |
+| CLK frequency for 2 MS/s (stretch row) | | 32 | | MHz |
+| CLK duty cycle | | 50 | | % |
+
+AVDD and DVDD must be the same supply. The controller's outputs drive the switch logic on AVDD
+with no level shifter between them, so a DVDD below AVDD would leave PMOS devices there partly
+on. VREF and VCM are taken from outside at the values above, and no other value was simulated.
+
+## Conversion
+
+The controller updates on the falling edge of CLK. A conversion takes 16 CLK cycles, and the
+converter runs free while PD is low, so you get a new code every 16 cycles.
+
+| Cycles | Phase | What happens |
+|---|---|---|
+| 0 to 4 | Sample | The top plate is held at VCM and every bottom plate tracks VIN. DRDY is high during cycle 0. |
+| 5 | Hold | The top switch opens, then the VIN gates, and only then do the bit switches close. The MSB plate goes to VREF and every other plate to ground. |
+| 6 to 15 | Bit decisions | The strobe fires the latch on the rising CLK edge. At the next falling edge the controller keeps or drops the bit under test and sets the next one. |
+| end of 15 | Output | DOUT takes the new code and DRDY rises, both on the same falling edge. |
+
+| Figure | Cycles | At 16 MHz |
+|---|---|---|
+| Conversion | 16 | 1 us |
+| Sampling (tracking) time | 5 | 312.5 ns |
+| DRDY pulse | 1 | 62.5 ns |
+| DOUT valid after DRDY rises | 16 | 1 us |
+
+Capture DOUT on the rising CLK edge while DRDY is high, half a cycle after both change. DOUT
+holds its code until the next DRDY, also through power-down. RST_N clears DOUT to 0 and DRDY
+low. A code appears 11 cycles (687.5 ns at 16 MHz) after the end of the sample that it converts.
+
+## Wake-up
+
+PD is a level. Raising it powers down the bias, preamplifier, latch and strobe at once and holds
+every switch off. Any conversion in flight is abandoned with no DRDY, even for a PD pulse shorter
+than a cycle, while a DRDY pulse that has already begun runs its whole cycle. Lowering PD starts
+the bias at once, while the controller synchronises PD on two falling CLK edges and then takes a
+longer first sample of 6 cycles, so the bias has settled before the first strobe. No wait counter
+stands between PD release and the first conversion.
+
+| Step | Cycles | At 16 MHz |
+|---|---|---|
+| PD release to the next falling CLK edge | 0 to 1 | 0 to 62.5 ns |
+| Synchroniser | 1 | 62.5 ns |
+| First sample | 6 | 375 ns |
+| Hold and ten bit decisions | 11 | 687.5 ns |
+| PD release to the first DRDY | 18 to 19 | 1.125 to 1.19 us |
+
+The wake bench releases PD six times, in both CLK phases, at mid-scale, at 25% and 75% of VREF and
+16 LSB either side of mid-scale, and takes the time to the end of the first conversion that is
+within 1 LSB of a reference code converted 2 us or more after release. The worst release gives
+1.17 us at tt, ss_cold and ff_hot (CI run, wake bench). That is the first conversion's DRDY, so
+the first code after every release was within 1 LSB of its reference. The bias node is within 2%
+of its final value 62.5, 97.5 and 47.5 ns after release at tt, ss_cold and ff_hot, in the same
+runs.
+
+![Wake-up at tt](wake_up.png)
+
+The plot shows the first release of `signoff sim signoff/arran.toml wake --corner tt` (schematic
+blocks and extracted core). PD falls a quarter cycle before a falling CLK edge, and DRDY rises
+1.14 us later with code 512 for an input of 512.5 LSB. `make plots` runs that command and draws
+the plot with `doc/plots.py`.
+
+Releasing RST_N with PD low starts the same sequence, with the same 6-cycle first sample.
+
+## Specification figures
+
+Each row of the specification is listed with its limit and its value at each corner. Unless the
+Run column says otherwise, the values are from the clean-clone CI run of
+`signoff run signoff/arran.toml`, bench named, at the corner of the column. An empty cell is a
+corner that the row does not judge. 'not yet run' marks a row that no CI run recorded here has
+judged yet.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Code error after an endpoint fit, 16 DC inputs from 2% to 98% of full scale, 1 MS/s | 1 LSB max | 0 | 0 | 0 | schematic blocks, extracted core | dc |
+| Wake-up, PD release to the first code within 1 LSB of the reference, worst of six releases | 1.5 us max | 1.17 | 1.17 | 1.17 | schematic blocks, extracted core | wake |
+| Bias start-up to 2%, worse of PD release and a 1 us supply ramp, ns | 500 ns max | 71 | 216 | 42 | extracted core | bias |
+| Power-down current, AVDD + VREF + VCM, uA | 0.5 uA max | | | 0.182 | schematic blocks, extracted core | pd |
+| Active AVDD current at 1 MS/s, uA | 300 uA max | 63.4 | | | schematic blocks, extracted core | dc |
+| Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples, mV | 12 mV max | 8.51 | 9.93 | 8.02 | extracted core, mismatch | offset |
+| SNDR at -1 dBFS near 48 kHz, dB | 54 dB min | not yet run | not yet run | not yet run | model | model |
+| Model against transistors on the DC set, LSB | 1 LSB max | not yet run | not yet run | not yet run | model against schematic blocks and extracted core | agree |
+| Failed checks of the controller bench against the model | 0 | not yet run | | | RTL against the model | logic |
+| Unknown controller outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
+| Controller route violations | 0 | not yet run | | | controller through the kit's OpenROAD flow | flow |
+| Controller setup and hold slack, slow and fast corners, 5% derate, ns | 0 ns min | not yet run | | | controller through the kit's OpenROAD flow | flow |
+| Code error at 2 MS/s (stretch row), LSB | 1 LSB max | 0 | 0 | 0 | schematic blocks, extracted core | dc2 |
+| Comparator input noise, an estimate from .noise (stretch row), mV rms | 0.3 mV rms max | 0.180 | 0.177 | 0.220 | schematic core | noise |
+| Preamplifier output common mode at ff, 100 C, 1.08 V (a row of the project's own), V | 0.6 V min | | | 0.625 | schematic core | noise, at vdd = 1.08 V |
+
+The logic, reset and flow benches have no SPICE corner and run once. Their value stands in the
+tt column. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise figure is an estimate from .noise on the core's schematics and says so.
+
+Other figures from the same CI run, which no row bounds:
+
+| Figure | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|
+| Core current (bias and preamplifier, strobe low), uA | 60.3 | 40.9 | 93.2 | extracted core | bias |
+| Preamplifier gain | 6.28 | 5.77 | 6.03 | schematic core | noise |
+| Noise of the preamplifier and of the latch, mV rms (schematic estimate) | 0.170, 0.061 | 0.169, 0.055 | 0.196, 0.099 | schematic core | noise |
+| Latch decision time at 0.2 mV past the trip point, ns (budget 10 ns) | 2.5 | 5.2 | 1.7 | extracted core | `signoff run signoff/comparator.toml`, decision |
+
+## Transfer, offset and gain
+
+Code k is centred on an input of (k + 0.5) LSB, so the ideal first transition lies at 1 LSB
+(0.78 mV) and the last at 1023 LSB (799.2 mV). The offset and gain error below are those of the
+endpoint line through the 16 DC inputs.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Offset (untrimmed), LSB | 0 | 0 | 0 | CI run, dc |
+| Gain error (untrimmed), % | 0.00 | 0.00 | 0.00 | CI run, dc |
+| Code at VIN = VREF + 50 mV (850 mV) | 1023 | 1023 | 1023 | `signoff sim signoff/arran.toml overrange --corner CORNER` |
+| Code at VIN = -50 mV | 0 | 0 | 0 | `signoff sim signoff/arran.toml overrange --corner CORNER` |
+| Code at the lowest DC input (16.016 mV, code centre 20) | 20 | | | `signoff sim signoff/arran.toml dc --corner tt` |
+| Code at the highest DC input (783.984 mV, code centre 1003) | 1003 | | | `signoff sim signoff/arran.toml dc --corner tt` |
+
+The overrange run was repeated at tt for this datasheet and again gave 1023 and 0. In that run
+the input steps from 850 mV to -50 mV, and both conversions after the step read 0. The dc run at
+tt was also repeated. It gave the CI run's code error, offset, gain error and AVDD current again,
+and every code of the DC set equalled its ideal code.
+
+The nominal figures above carry no mismatch. With mismatch the offset follows the comparator's
+own random offset, about 3 LSB sigma, as shown by the DC set over 8 fixed-seed samples
+(`make dc-mismatch`, recorded in Mismatch runs, section DC set over mismatch):
+
+| Corner | Offset, LSB | Gain error, % | Code error, LSB |
+|---|---|---|---|
+| tt | -2 to +8 | 0.000 | 0 to 1.000 |
+| ss_cold | -3.02 to +9.00 | -0.102 to +0.102 | 0 to 1.000 |
+
+Every sample meets the code error's limit of 1 LSB, but 10 of the 16 sit on it or within 0.14 LSB
+of it, so the row has no margin over mismatch. The comparator's offset over 200 fixed-seed samples
+at tt is 7.77 mV as |mean| + 3 sigma, with a sigma of 2.57 mV (`make offset-200`, extracted core).
+If your system needs a smaller offset, you must calibrate it outside the macro.
+
+## Spectrum and linearity (model)
+
+Records too long for a transistor run come from the behavioural model, `model/arran.py`. It takes
+its parameters from block simulations at the same corner: the comparator's offset from the
+extracted core, its noise from the .noise estimate on the core's schematics, and the unit
+capacitor, top-plate capacitance, sampler resistance and top-switch injection from the schematic
+array and sampler with the extracted core on the top plate. Every unit capacitor carries one
+fixed-seed draw of the kit's cap_cmim mismatch, and each conversion adds kT/C and comparator noise.
+
+![Model spectrum at tt](model_spectrum.png)
+
+![Model DNL and INL at tt](model_linearity.png)
+
+Both plots are from `signoff sim signoff/arran.toml model --corner tt`, drawn by `make plots`. The
+spectrum is a coherent record of 4096 codes at 1 MS/s, with a -1 dBFS sine at 48.096 kHz and no
+window. In that run the model gave an SNDR of 57.6 dB and an SFDR of 69.4 dBc, a DNL of -0.648 to
++0.235 LSB and an INL of -0.477 to +0.466 LSB over codes 1 to 1022 (endpoint fit). The SNDR row
+above takes its values from the CI run at every corner.
+
+## Supply currents
+
+| Current | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|
+| AVDD, converting at 1 MS/s, uA | 63.4 | 43.7 | 97.0 | schematic blocks, extracted core | CI run, dc |
+| VREF, converting at 1 MS/s, uA | 1.44 | 1.54 | 1.34 | schematic blocks, extracted core | CI run, dc |
+| DVDD, converting at 1 MS/s, output inverters only, uA | 0.094 | | | schematic blocks | `signoff sim signoff/arran.toml dc --corner tt` |
+| AVDD + VREF + VCM in power-down, uA | | | 0.182 | schematic blocks, extracted core | CI run, pd |
+| AVDD in power-down, nA | | | 181.7 | schematic blocks, extracted core | `signoff sim signoff/arran.toml pd --corner ff_hot` |
+| VREF and VCM in power-down, nA | | | -0.18 and -0.02 | schematic blocks, extracted core | `signoff sim signoff/arran.toml pd --corner ff_hot` |
+| DVDD in power-down, output inverters only, uA | | | 0.086 | schematic blocks | `signoff sim signoff/arran.toml pd --corner ff_hot` |
+
+The power-down figures are means over 1 us with CLK running and VIN at mid-scale, after the
+converter has converted once. A negative current flows out of the pin. The controller runs in
+d_cosim, which draws no current, so the DVDD figures cover only the twelve output inverters that
+drive the analog blocks' control inputs. The controller's own DVDD current is not simulated.
+
+At ff, 100 C and 1.08 V, a crossing inside the operating conditions that the three corners miss,
+the converter's pd bench reads 0.168 uA (`make crossings`, recorded in Corner crossings). Note
+that the comparator's output latch has no power-down device that forces it to a rail. A
+simulation that starts the core in power-down from an operating point can hold that latch
+balanced at mid-rail, where it drew 46.2 uA at the same crossing, so start such a simulation
+from a supply ramp, or convert once before power-down, as the project's benches do.
+
+## Area
+
+| Part | Area | Basis |
+|---|---|---|
+| Comparator core (bias, preamplifier, latch), drawn | 66.5 x 73.9 um = 4,915 um^2 | the drawn layout, `make layout` |
+| CDAC, 1024 units, and the one unit in the sampler that cancels the top switch's injection | about 6,670 um^2 (81.6 um square), an estimate | 1025 units. Each unit is a 1.14 x 1.14 um cap_cmim whose Metal5 plate extends 0.6 um beyond it on every side (2.34 um), and neighbouring plates are 0.21 um apart (the Metal5 space), a pitch of 2.55 um. No dummy ring or routing channel is counted. |
+| VCM decoupling, about 2 pF | about 1,420 um^2, an estimate | one 36.5 x 36.5 um cap_cmim with its 0.6 um Metal5 margin |
+| Sampler, bit switches, hold sequencer, strobe gate, PD buffer, output inverters (444 devices) | about 2,630 um^2, an estimate | each device at the density of the kit's sg13g2_inv_1 (5.44 um^2 for two devices and 1.86 um of gate width), which gives 2.92 um^2 for each um of width and at least 2.72 um^2 a device, placed at 70% |
+| Controller | not yet run | cell count and area from the controller's OpenROAD flow |
+| Macro | about 15,600 um^2 plus the controller, an estimate | the sum of the rows above, before top-level wiring |
+
+Only the comparator core is drawn. Every other area is an estimate, and the macro will be larger
+by its top-level wiring, the array's dummies and the controller.
+
+![The drawn comparator core](comparator_layout.png)
+
+The picture is made by `make layout-png` from the layout that `layout/comparator.py` draws with
+the kit's PCells.
+
+## Connecting Arran
+
+The figures in this datasheet hold for the sources that the testbenches use. A source with a
+higher impedance or slower edges has not been simulated.
+
+| Pin | Source in the testbenches | What you must provide |
+|---|---|---|
+| VREF | 0.8 V through 10 ohm | A reference that stays within a fraction of an LSB of 0.8 V while the bit switches draw charge from it in every bit cycle. The macro has no VREF decoupling of its own beyond about 40 fF of estimated bus wiring, so the 10 ohm must hold at the bit-cycle rate. It draws 1.34 to 1.54 uA on average at 1 MS/s. |
+| VCM | 0.65 V through 10 ohm | A low-impedance 0.65 V. The macro carries about 2 pF of cap_cmim on VCM at the comparator's reference input, which keeps the latch's kickback off it. VCM draws almost no DC current. |
+| VIN | your signal through 1 kohm | A source of 1 kohm or less. The array presents about 2.2 pF during sampling, and each conversion takes its charge from VIN at the start of the sample. |
+| CLK | DVDD levels through 100 ohm, 0.5 ns edges, 50% duty | A clean clock at 16 times the sample rate. The strobe fires on the rising edge and the array settles while CLK is low, so keep the duty cycle near 50%. Only 16 MHz and 32 MHz were simulated. |
+| PD | DVDD levels through 100 ohm, 0.5 ns edges | A level, asynchronous to CLK. Hold it high to power down. It needs no setup time to CLK, since the analog responds at once and the controller synchronises it. |
+| RST_N | DVDD levels through 100 ohm, 0.5 ns edges | Assert it low at power-up, while CLK runs. |
+
+DOUT and DRDY are driven by the controller's standard cells. Their drive strength and delay come
+from the controller's flow, whose results are not yet in this datasheet.
+
+## Limitations and open items
+
+These items are open on the project's list of pending items, `signoff/pending`:
+
+| Item | State |
+|---|---|
+| Simulator time-step aborts | Two converter transients stopped with "Timestep too small" while the latch regenerated. No abort was seen with the settings now in use, but an input that nobody chose could still stop a run. This is a limit of the simulation, not a figure of the macro. |
+| Wake bench run time | The wake bench takes 454 to 480 s a corner in CI, over the project's own 420 s budget a run. It does not affect any figure. |
+
+The rows marked 'not yet run' (SNDR, model agreement, the controller bench, route violations and
+slack) and the controller's area have benches in the sign-off configuration, but no CI run recorded
+here has judged them yet.
