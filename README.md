@@ -99,13 +99,17 @@ ground at tt, ss_cold and ff_hot.
 ## Building and testing
 
 You need the tools that this machine provides on its PATH: ngspice 45 (with d_cosim and
-`ngspice vlnggen`), Verilator, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen,
-the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` is not
+`ngspice vlnggen`), Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. The tests, the model and the controller
+bench run in a Python environment that `make venv` makes in `build/venv` from PyPI (pytest,
+numpy 2.4.6 and cocotb 2.1.0). `signoff` is not
 part of this repository but the project needs it: `make test` ends by running it on both
 configurations, and only its last line, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 ```
+make venv     # the Python environment for the tests, once
 make          # builds everything from source: the CDAC netlist, the DC stimulus, the d_cosim library, the core's GDS
 make convert  # converts five inputs at tt on transistors and prints each code as it comes (about a minute)
 make test     # pytest, the controller's Icarus tests, the layout rules, then signoff run on both configurations
@@ -129,6 +133,9 @@ Longer runs are make targets outside CI, with their results recorded in `doc/`:
 | `make offset-200` | the offset bench over 200 fixed-seed samples at tt | `doc/mismatch.md` |
 | `make dc-mismatch` | the whole converter's DC set over 8 samples at tt and ss_cold | `doc/mismatch.md` |
 | `make layout-png` | the picture of the drawn core in `doc/comparator_layout.png` | |
+| `make plots` | the wake bench and the model at tt, and the datasheet's plots (matplotlib from PyPI in `build/plots-venv`) | `doc/datasheet.md` |
+| `make logic` | the controller's cocotb bench against the model, alone | |
+| `make flow` | the controller through the stock OpenROAD flow in `build/flow` | |
 
 ## Comparator core layout
 

@@ -179,3 +179,11 @@ of every CLK edge, so no two sources set the same breakpoint. That change was no
 | `benches/blocks/latch.sp` read about 64 ns on the extracted core at the fast crossings | Its fixed 0.2 mV input is smaller than the drawn core's own offset | The crossings use `benches/decision.sp` on the extracted core and run the latch bench on the schematic |
 | The wake bench takes 454 to 480 s a corner under a full run, over the 420 s budget of a whole-converter run | Its six releases of three conversions each are 18 conversions, against the dc deck's 16, and every conversion costs the same PSP evaluations | Three attempts, none kept. XSPICE's trtol of 7 was a third faster but decided a residue of -0.58 LSB as positive at ff_hot. KLU ran the dc deck at tt past 500 s, where SPARSE took 377 s, and was stopped. Half the sleep between releases (0.5 us, 23.5 us simulated) took 455 s at tt alone, no faster, because the sleeping CLK cycles cost little. The bench keeps six releases and 1 us of sleep, and stays on signoff/pending |
 
+## Model and datasheet
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The model against the transistors read 1 LSB at tt (`signoff sim signoff/arran.toml agree --corner tt`): the model gave 281, 412, 873 and 1004 where the transistors gave 282, 413, 872 and 1003 | The model carried one fixed-seed draw of the kit's capacitor mismatch, comparator noise and kT/C, which the nominal transient does not have | The agree bench compares the transistors with the model without mismatch, noise or kT/C, and prints the full model's codes in its log. It then read 0 LSB at tt, ss_cold and ff_hot |
+| The half-bit CDAC fault could not reach the SNDR row | `cells/make_cdac.py` exited 1 unless it wrote 1024 units, so the fault's build step failed, and a crash is no catch | The count check moved from the generator to `test_committed_array_has_binary_unit_counts` in `tests/test_model.py`, which reads the committed netlist, so a wrong count still fails CI. The generator now always writes what it is given |
+| The DNL plot of a noisy record came to 97 kB | A dense antialiased trace | `doc/plots.py` writes 64-colour palette PNGs of 11 to 24 kB |
+
