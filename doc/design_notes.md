@@ -177,6 +177,7 @@ of every CLK edge, so no two sources set the same breakpoint. That change was no
 | The comparator power-down bench read 46.3 uA at ff, 100 C, 1.08 V (`make crossings`) | The operating point leaves the NOR output latch at mid-rail, where its 2:1 pull-down asymmetry is not enough | The bench now ramps AVDD and PD from 0 in 1 us, as at power-up, and reads 89.6 nA there; a noiseless transient keeps a balance that noise ends in silicon. The converter's own pd bench reads 0.168 uA there because it converts once before PD. The core still has no PD device forcing the latch to a rail |
 | `signoff sim --at dvdd=...` stopped for decks without `{dvdd}` | signoff refuses a parameter that a deck never uses | The crossings set dvdd only where the deck uses it |
 | `benches/blocks/latch.sp` read about 64 ns on the extracted core at the fast crossings | Its fixed 0.2 mV input is smaller than the drawn core's own offset | The crossings use `benches/decision.sp` on the extracted core and run the latch bench on the schematic |
+| The clean-clone CI run took 160 CPU-minutes once the model, agreement, logic and flow benches joined it, against the budget of 150, and the offset bench alone took 50 of them (28 to 44 s a sample) | The offset deck strobed at 16 MHz with a 0.1 ns step cap, so its 2.1 us of simulated time needed at least 21,000 steps | The deck strobes at 32 MHz with a 0.25 ns step cap, 13.5 s a sample at ss_cold alone against 29 s. Over all 90 fixed-seed samples at tt, ss_cold and ff_hot it ran through and came within 0.061 mV of the old deck, and \|mean\| + 3 sigma moved from 8.51, 9.93 and 8.02 mV to 8.47, 9.89 and 7.99 mV (`signoff sim` with `--samples 30` at each corner) |
 | The wake bench takes 454 to 480 s a corner under a full run, over the 420 s budget of a whole-converter run | Its six releases of three conversions each are 18 conversions, against the dc deck's 16, and every conversion costs the same PSP evaluations | Three attempts, none kept. XSPICE's trtol of 7 was a third faster but decided a residue of -0.58 LSB as positive at ff_hot. KLU ran the dc deck at tt past 500 s, where SPARSE took 377 s, and was stopped. Half the sleep between releases (0.5 us, 23.5 us simulated) took 455 s at tt alone, no faster, because the sleeping CLK cycles cost little. The bench keeps six releases and 1 us of sleep, and stays on signoff/pending |
 
 ## Model and datasheet
