@@ -31,7 +31,9 @@ with the controller's RTL in d_cosim. The corners are tt (1.2 V, 27 C), ss_cold 
 passives wcs) and ff_hot (ff, 1.32 V, 100 C, passives bcs). AVDD and DVDD are one supply on
 separate pins. The comparator core (bias, preamp and latch) is simulated from its extracted layout
 (capacitance only) in every bench that reaches it, and the other blocks from their schematics with
-estimated wire loads. The noise deck alone uses the core's schematics.
+estimated wire loads. The noise deck alone uses the core's schematics. The model takes its
+parameters from block decks that it runs at the same corner. The datasheet, `doc/datasheet.md`,
+gives the same figures as a user guide.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,13 +42,14 @@ estimated wire loads. The noise deck alone uses the core's schematics.
 | Bias start-up to 2%, worse of PD release and a 1 us supply ramp | 500 ns | 71 | 216 | 42 | bias | extracted core | met |
 | Power-down current, AVDD + VREF + VCM | 0.5 uA | | | 0.182 | pd | schematic blocks, extracted core | met |
 | Active AVDD current at 1 MS/s | 300 uA | 63.4 | | | dc | schematic blocks, extracted core | met |
-| Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples | 12 mV | 8.51 | 9.93 | 8.02 | offset | extracted core | met |
+| Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples | 12 mV | 8.47 | 9.89 | 7.99 | offset | extracted core | met |
 | Preamp output common mode at ff, 100 C, 1.08 V (the project's own) | 0.6 V min | | | 0.625 | noise | schematic core | met |
-| SNDR at -1 dBFS near 48 kHz | 54 dB | | | | model | | not built |
-| Model against transistors on the DC set | 1 LSB | | | | agree | | not built |
-| Controller bench against the model | 0 failures | | | | logic | | not built |
+| SNDR at -1 dBFS near 48 kHz (dB) | 54 dB min | 57.5 | 57.6 | 56.9 | model | model, parameters from the extracted core and schematic blocks | met |
+| Model against transistors on the DC set | 1 LSB | 0 | 0 | 0 | agree | model against schematic blocks and extracted core | met |
+| Controller bench against the model (68,842 checks) | 0 failures | 0 | | | logic | RTL in Icarus, cocotb | met |
 | Unknown controller outputs after reset (Icarus) | 0 | 0 | | | reset | RTL | met |
-| Controller route violations, setup and hold slack | 0, 0 ns, 0 ns | | | | flow | | not built |
+| Controller route violations | 0 | 0 | | | flow | routed controller | met |
+| Controller setup and hold slack, worst of slow and fast, 5% derate | 0 ns min | 1.654, 0.071 | | | flow | routed controller | met |
 | Code error at 2 MS/s (stretch) | 1 LSB | 0 | 0 | 0 | dc2 | schematic blocks, extracted core | met |
 | Comparator input noise, an estimate from .noise (stretch) | 0.3 mV rms | 0.180 | 0.177 | 0.220 | noise | schematic core | met |
 
@@ -63,13 +66,19 @@ Figures that no row bounds, from the same run:
 | Largest difference from the wake-up reference code, LSB | 0 | 0 | 0 | wake |
 | Preamp gain | 6.28 | 5.77 | 6.03 | noise |
 | Noise of the preamp and of the latch, mV rms (schematic estimate) | 0.170, 0.061 | 0.169, 0.055 | 0.196, 0.099 | noise |
+| DVDD current at 1 MS/s (output inverters only), uA | 0.094 | 0.073 | 0.239 | dc |
+| Model SFDR, dBc, and ENOB, bits | 68.9, 9.27 | 69.0, 9.28 | 69.0, 9.16 | model |
+| Model largest DNL and INL, LSB | 0.65, 0.48 | 0.65, 0.48 | 0.65, 0.48 | model |
+| Controller cells (without fill) and cell area, um^2 | 272, 4,010 | | | flow |
 
 `signoff run signoff/comparator.toml` ends SIGNOFF PASS (DRC clean, LVS match, the decision time
 at 0.2 mV past the trip point 2.5, 5.2 and 1.7 ns at tt, ss_cold and ff_hot against 10 ns, and the
-dropped latch via caught by LVS). `signoff run signoff/arran.toml` ends SIGNOFF OPEN: every item
-that fails is listed in `signoff/pending`, which also lists the parts of the specification that
-are not built yet (the model, the controller's flow, two planted faults and the datasheet) and
-three open items of the project's own. The start-up fault is caught on the extracted core.
+dropped latch via caught by LVS). `signoff run signoff/arran.toml` ends SIGNOFF PASS: every row of
+the specification is met at every corner it names, and the three planted faults of that
+configuration are caught (the start-up gate by bias_startup at 1,047 to 2,000 ns, the half-bit CDAC
+by sndr at 20.7 dB, the kept trial bit by logic_bench with 5,832 failed checks). `signoff/pending`
+holds two open items of the project's own, the run time of the whole-converter benches and the
+simulator's time-step aborts.
 
 ### Run times
 
@@ -77,19 +86,24 @@ From the same CI run, on this 8-core machine with every run sharing it, each run
 
 | Bench | Wall time under the full run |
 |---|---|
-| dc | 367 to 391 s |
-| dc2 | 382 to 394 s |
-| wake | 454 to 480 s |
-| pd (ff_hot) | 41 s |
-| offset, one sample | 29 s on average (90 samples) |
-| bias | 14 to 15 s |
-| noise | 2 s |
+| dc | 454 to 484 s |
+| dc2 | 467 to 509 s |
+| wake | 557 to 581 s |
+| agree | 479 to 495 s |
+| pd (ff_hot) | 57 s |
+| offset, one sample | 15 s on average (90 samples) |
+| model | 23 to 42 s |
+| flow | 101 s |
+| bias | 16 to 20 s |
+| noise | 2 to 3 s |
+| logic | 5 s |
 
-The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 19 min 47 s of wall
-time and 112 CPU-minutes (6,714 s of user and system time), within the 30-minute aim and the
-150 CPU-minute budget. Each whole-converter run has a budget of 420 s under a full run, so that
-the agreement runs still to come fit two rounds of 8 workers. dc and dc2 meet it, and wake, at
-454 to 480 s, does not. It is listed in `signoff/pending`.
+The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 21 min 29 s of wall
+time and 135 CPU-minutes (8,083 s of user and system time), within the 30-minute aim and the
+150 CPU-minute budget. Each whole-converter run has a budget of 420 s under a full run, and none
+meets it now that twelve of them overlap: the dc, dc2, wake and agree runs take 454 to 581 s.
+This is listed in `signoff/pending`. The run before this one took 160 CPU-minutes, 50 of them in
+the offset bench, which now strobes at 32 MHz (see Mismatch runs, section Comparator offset, 200 samples).
 
 The inputs beyond the range (`benches/overrange.sp`, VREF + 50 mV and then -50 mV) are a bench of
 the project's own with no row, so `signoff run` does not run it. With `signoff sim

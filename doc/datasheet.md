@@ -120,8 +120,7 @@ Releasing RST_N with PD low starts the same sequence, with the same 6-cycle firs
 Each row of the specification is listed with its limit and its value at each corner. Unless the
 Run column says otherwise, the values are from the clean-clone CI run of
 `signoff run signoff/arran.toml`, bench named, at the corner of the column. An empty cell is a
-corner that the row does not judge. 'not yet run' marks a row that no CI run recorded here has
-judged yet.
+corner that the row does not judge.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -130,13 +129,14 @@ judged yet.
 | Bias start-up to 2%, worse of PD release and a 1 us supply ramp, ns | 500 ns max | 71 | 216 | 42 | extracted core | bias |
 | Power-down current, AVDD + VREF + VCM, uA | 0.5 uA max | | | 0.182 | schematic blocks, extracted core | pd |
 | Active AVDD current at 1 MS/s, uA | 300 uA max | 63.4 | | | schematic blocks, extracted core | dc |
-| Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples, mV | 12 mV max | 8.51 | 9.93 | 8.02 | extracted core, mismatch | offset |
-| SNDR at -1 dBFS near 48 kHz, dB | 54 dB min | not yet run | not yet run | not yet run | model | model |
-| Model against transistors on the DC set, LSB | 1 LSB max | not yet run | not yet run | not yet run | model against schematic blocks and extracted core | agree |
-| Failed checks of the controller bench against the model | 0 | not yet run | | | RTL against the model | logic |
+| Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples, mV | 12 mV max | 8.47 | 9.89 | 7.99 | extracted core, mismatch | offset |
+| SNDR at -1 dBFS near 48 kHz, dB | 54 dB min | 57.5 | 57.6 | 56.9 | model, its parameters from the extracted core and schematic blocks | model |
+| Model against transistors on the DC set, LSB | 1 LSB max | 0 | 0 | 0 | model against schematic blocks and extracted core | agree |
+| Failed checks of the controller bench against the model (68,842 checks, 305 conversions) | 0 | 0 | | | RTL against the model | logic |
 | Unknown controller outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
-| Controller route violations | 0 | not yet run | | | controller through the kit's OpenROAD flow | flow |
-| Controller setup and hold slack, slow and fast corners, 5% derate, ns | 0 ns min | not yet run | | | controller through the kit's OpenROAD flow | flow |
+| Controller route violations | 0 | 0 | | | controller through the kit's OpenROAD flow | flow |
+| Controller setup slack, worst of the slow and fast corners, 5% derate, ns | 0 ns min | 1.654 | | | controller through the kit's OpenROAD flow | flow |
+| Controller hold slack, worst of the slow and fast corners, 5% derate, ns | 0 ns min | 0.071 | | | controller through the kit's OpenROAD flow | flow |
 | Code error at 2 MS/s (stretch row), LSB | 1 LSB max | 0 | 0 | 0 | schematic blocks, extracted core | dc2 |
 | Comparator input noise, an estimate from .noise (stretch row), mV rms | 0.3 mV rms max | 0.180 | 0.177 | 0.220 | schematic core | noise |
 | Preamplifier output common mode at ff, 100 C, 1.08 V (a row of the project's own), V | 0.6 V min | | | 0.625 | schematic core | noise, at vdd = 1.08 V |
@@ -185,7 +185,7 @@ own random offset, about 3 LSB sigma, as shown by the DC set over 8 fixed-seed s
 
 Every sample meets the code error's limit of 1 LSB, but 10 of the 16 sit on it or within 0.14 LSB
 of it, so the row has no margin over mismatch. The comparator's offset over 200 fixed-seed samples
-at tt is 7.77 mV as |mean| + 3 sigma, with a sigma of 2.57 mV (`make offset-200`, extracted core).
+at tt is 7.77 mV as |mean| + 3 sigma, with a sigma of 2.57 mV (`make offset-200`, extracted core, made with the offset deck's earlier 16 MHz strobe).
 If your system needs a smaller offset, you must calibrate it outside the macro.
 
 ## Spectrum and linearity (model)
@@ -203,9 +203,28 @@ fixed-seed draw of the kit's cap_cmim mismatch, and each conversion adds kT/C an
 
 Both plots are from `signoff sim signoff/arran.toml model --corner tt`, drawn by `make plots`. The
 spectrum is a coherent record of 4096 codes at 1 MS/s, with a -1 dBFS sine at 48.096 kHz and no
-window. In that run the model gave an SNDR of 57.6 dB and an SFDR of 69.4 dBc, a DNL of -0.648 to
+window. In that run the model gave an SNDR of 57.5 dB and an SFDR of 68.9 dBc, a DNL of -0.648 to
 +0.235 LSB and an INL of -0.477 to +0.466 LSB over codes 1 to 1022 (endpoint fit). The SNDR row
 above takes its values from the CI run at every corner.
+
+The model's parameters and figures at each corner, from the same CI run (model bench):
+
+| Parameter or figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Unit capacitor, fF | 2.132 | 2.327 | 1.937 |
+| Top-plate parasitic, fF, and attenuation | 226, 0.906 | 215, 0.917 | 233, 0.895 |
+| Comparator offset (no mismatch), mV | 0.012 | -0.047 | 0.016 |
+| Comparator noise (schematic estimate), mV rms | 0.180 | 0.177 | 0.220 |
+| Top-switch injection, fC | 0.176 | -0.150 | 0.502 |
+| kT/C referred to the input, uV rms | 45.8 | 41.5 | 53.9 |
+| Largest sampling time constant, ns | 2.77 | 4.59 | 2.45 |
+| SNDR, dB | 57.5 | 57.6 | 56.9 |
+| ENOB from (SNDR - 1.76)/6.02 at -1 dBFS, bits | 9.27 | 9.28 | 9.16 |
+| SFDR, dBc | 68.9 | 69.0 | 69.0 |
+| Largest DNL and INL, LSB | 0.65, 0.48 | 0.65, 0.48 | 0.65, 0.48 |
+
+The DNL and INL are the same at every corner because the mismatch draw is relative and its seed
+fixed, and the model's static transfer has no other error of that size.
 
 ## Supply currents
 
@@ -239,8 +258,8 @@ from a supply ramp, or convert once before power-down, as the project's benches 
 | CDAC, 1024 units, and the one unit in the sampler that cancels the top switch's injection | about 6,670 um^2 (81.6 um square), an estimate | 1025 units. Each unit is a 1.14 x 1.14 um cap_cmim whose Metal5 plate extends 0.6 um beyond it on every side (2.34 um), and neighbouring plates are 0.21 um apart (the Metal5 space), a pitch of 2.55 um. No dummy ring or routing channel is counted. |
 | VCM decoupling, about 2 pF | about 1,420 um^2, an estimate | one 36.5 x 36.5 um cap_cmim with its 0.6 um Metal5 margin |
 | Sampler, bit switches, hold sequencer, strobe gate, PD buffer, output inverters (444 devices) | about 2,630 um^2, an estimate | each device at the density of the kit's sg13g2_inv_1 (5.44 um^2 for two devices and 1.86 um of gate width), which gives 2.92 um^2 for each um of width and at least 2.72 um^2 a device, placed at 70% |
-| Controller | not yet run | cell count and area from the controller's OpenROAD flow |
-| Macro | about 15,600 um^2 plus the controller, an estimate | the sum of the rows above, before top-level wiring |
+| Controller | 4,010 um^2 of cells, 272 cells without fill | the controller's OpenROAD flow (CI run, flow), placed at 30% in a 142.8 um square die of its own |
+| Macro | about 19,600 um^2, an estimate | the sum of the rows above, before top-level wiring |
 
 Only the comparator core is drawn. Every other area is an estimate, and the macro will be larger
 by its top-level wiring, the array's dummies and the controller.
@@ -264,8 +283,9 @@ higher impedance or slower edges has not been simulated.
 | PD | DVDD levels through 100 ohm, 0.5 ns edges | A level, asynchronous to CLK. Hold it high to power down. It needs no setup time to CLK, since the analog responds at once and the controller synchronises it. |
 | RST_N | DVDD levels through 100 ohm, 0.5 ns edges | Assert it low at power-up, while CLK runs. |
 
-DOUT and DRDY are driven by the controller's standard cells. Their drive strength and delay come
-from the controller's flow, whose results are not yet in this datasheet.
+DOUT and DRDY are driven by the controller's standard cells. The flow constrains every output to
+settle within 3 ns of the falling CLK edge into 10 fF, met with 1.65 ns to spare at the slow
+corner (CI run, flow). A longer wire to your logic must be timed at the macro's edge.
 
 ## Limitations and open items
 
@@ -274,8 +294,4 @@ These items are open on the project's list of pending items, `signoff/pending`:
 | Item | State |
 |---|---|
 | Simulator time-step aborts | Two converter transients stopped with "Timestep too small" while the latch regenerated. No abort was seen with the settings now in use, but an input that nobody chose could still stop a run. This is a limit of the simulation, not a figure of the macro. |
-| Wake bench run time | The wake bench takes 454 to 480 s a corner in CI, over the project's own 420 s budget a run. It does not affect any figure. |
-
-The rows marked 'not yet run' (SNDR, model agreement, the controller bench, route violations and
-slack) and the controller's area have benches in the sign-off configuration, but no CI run recorded
-here has judged them yet.
+| Whole-converter run time | The dc, dc2, wake and agree benches take 454 to 581 s a corner in CI, over the project's own budget of 420 s a run. The whole CI run stays within its 30 minutes and 150 CPU-minutes. It does not affect any figure. |

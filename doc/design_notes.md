@@ -93,7 +93,7 @@ The offset and noise benches were reworked after the first circuit landed:
 | What failed | Cause | Fix |
 |---|---|---|
 | The offset bench took 79 s a sample, and its offset sat on a 0.2 mV grid | It ramped the top plate at 0.4 mV a strobe over 300 strobes, so each trip point fell on the strobe grid | Two bisections of the top-plate level, each test strobe after a forcing strobe at VCM - 50 mV or VCM + 50 mV: 34 strobes, 15 s a sample on the schematic, within 0.06 mV of the ramp bench on five samples at tt (`doc/mismatch.md`) |
-| A bisection with a 0.2 or 0.5 ns step cap moved the offset by up to 0.12 mV | Larger steps flipped the latch's decisions within about 0.1 mV of the trip point | The 0.1 ns cap was kept |
+| A bisection with a 0.2 or 0.5 ns step cap moved the offset by up to 0.12 mV | Larger steps flipped the latch's decisions within about 0.1 mV of the trip point | The 0.1 ns cap was kept then. It became 0.25 ns with the 32 MHz strobe below, which moved no sample by more than 0.061 mV |
 | The latch's noise first read 0.36 mV at the comparator input | With sp and sn held 0.3 V below AVDD, x1 and x2 sat near 0.35 V at 166 uA a side, so the input pair was in triode with a gain of 0.13 to the x nodes | sp and sn are held at AVDD, x1 and x2 0.2 V below it, and the pair's drain currents are read through the holding sources: 0.061 mV at tt |
 | The sequencer bench's operating point failed in 3 of 30 mismatch draws at ss_cold, with NaN on every node | Not found. A 1e12 ohm shunt recovered one draw but raised one gap by 21 to 31 ps | The bench starts from power-up (`uic`) and times its edges after 20 ns, and all 30 draws run |
 

@@ -13,7 +13,7 @@ forcing strobe at VCM - 50 mV in the first search and at VCM + 50 mV in the seco
 searches meet the two sides of any hysteresis and `offset_mv` is their mean. The first
 search covers +-32 mV in 10 halving steps, the second +-2 mV around the first result in 6 steps,
 so each ends within 0.031 mV of its trip point. A search that ends at the edge of its range stops
-the run with an error. A sample takes 34 strobes at the converter's 62.5 ns clock.
+the run with an error. A sample takes 34 strobes at 31.25 ns, the clock of the 2 MS/s mode.
 
 The 200-sample run is a make target, outside `make test`:
 
@@ -74,7 +74,11 @@ The ramp bench took 110 s of CPU time a sample (two samples at a time) and the b
 15.2 s (one at a time), in runs made one after the other on the same shared machine. Both used
 the same integration options and the same 0.1 ns step cap. A cap of 0.2 ns or 0.5 ns made the
 bisection 1.5 to 2 times faster but flipped decisions within 0.06 to 0.12 mV of the trip point,
-so the 0.1 ns cap was kept.
+so the 0.1 ns cap was kept at first. The bench now strobes at 32 MHz with a 0.25 ns cap, to fit
+the sign-off run's CPU budget. Over all 90 samples of the sign-off run (30 at each of tt, ss_cold
+and ff_hot, extracted core) it came within 0.061 mV of the 16 MHz deck with the 0.1 ns cap, and
+took 13.5 s a sample at ss_cold against 29 s. The 200-sample run below was made before that
+change, with the 16 MHz deck.
 
 ## Sequencer gaps with mismatch
 
