@@ -14,7 +14,7 @@ venv: $(VENV)/installed
 
 $(VENV)/installed:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q pytest numpy==2.4.6 cocotb==2.1.0
+	$(VENV)/bin/python -m pip install -q pytest cocotb==2.1.0
 	touch $@
 
 include rtl/Makefile.inc

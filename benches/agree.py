@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from model.arran import Converter, largest_difference  # noqa: E402
 from model.codes import bit_names  # noqa: E402
 from model.dcset import dc_inputs  # noqa: E402
+from model.run import setting  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
 
@@ -29,8 +30,8 @@ def main():
     started = os.times()
     try:
         folder = pathlib.Path(bench.signoff_setting("SIGNOFF_DIR"))
-        supply = float(bench.signoff_setting("SIGNOFF_DVDD"))
-        vref = float(bench.signoff_setting("SIGNOFF_VREF"))
+        supply = setting("SIGNOFF_DVDD")
+        vref = setting("SIGNOFF_VREF")
 
         # whole converter on transistors, beside the block decks
         print("agree: starting the DC set on transistors (benches/dc.sp)", flush=True)

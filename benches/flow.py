@@ -6,10 +6,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.run import work_folder  # noqa: E402
+
 RUN = ROOT / "flow" / "run.sh"
 SOURCES = [ROOT / "rtl" / "arran_sar.sv", RUN, ROOT / "flow" / "config.mk",
            ROOT / "flow" / "constraint.sdc"]
@@ -240,14 +242,8 @@ def main():
         if not source.is_file():
             fail(f"missing {source}")
 
-    scratch = os.environ.get("SIGNOFF_DIR")
-    if scratch:
-        work = Path(scratch)
-        work.mkdir(parents=True, exist_ok=True)
+    with work_folder("arran_flow_") as work:
         figures = measure(work)
-    else:
-        with tempfile.TemporaryDirectory(prefix="arran_flow_") as folder:
-            figures = measure(Path(folder))
     violations, setup_slack, hold_slack, cells, area = figures
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup_slack:.4f}")

@@ -6,11 +6,13 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.run import work_folder  # noqa: E402
+
 RUNNER = ROOT / "tests" / "cocotb" / "run.py"
 SOURCES = [ROOT / "rtl" / "arran_sar.sv", ROOT / "tests" / "cocotb" / "arran_sar_bench.py",
            ROOT / "model" / "arran.py", RUNNER]
@@ -123,14 +125,8 @@ def main():
             fail(f"missing {source}")
     python = find_python()
 
-    scratch = os.environ.get("SIGNOFF_DIR")
-    if scratch:
-        work = Path(scratch)
-        work.mkdir(parents=True, exist_ok=True)
+    with work_folder("arran_logic_") as work:
         failures = run(work, python)
-    else:
-        with tempfile.TemporaryDirectory(prefix="arran_logic_") as folder:
-            failures = run(Path(folder), python)
     print(f"failures = {failures}")
 
 

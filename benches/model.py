@@ -16,6 +16,7 @@ from model.arran import (BITS, Converter, Parameters, plate_capacitances,  # noq
                          spice_number, subcircuit, tracking_curve, transitions, unit_counts, unit_sigma)
 from model.spectrum import (dynamic_figures, linearity, write_codes,  # noqa: E402
                             write_linearity, worst)
+from model.run import setting  # noqa: E402
 from model.waveform import WaveformError, read_wrdata  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)", re.M)
@@ -150,9 +151,9 @@ def wire_loads(path):
 
 def measure_parameters(folder):
     """Simulate the blocks at the corner and build the model's parameters from them."""
-    vref = float(signoff_setting("SIGNOFF_VREF"))
-    vcm = float(signoff_setting("SIGNOFF_VCM"))
-    temperature = float(signoff_setting("SIGNOFF_TEMP")) + 273.15
+    vref = setting("SIGNOFF_VREF")
+    vcm = setting("SIGNOFF_VCM")
+    temperature = setting("SIGNOFF_TEMP") + 273.15
     netlist = pathlib.Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
     counts, width, length = unit_counts(netlist)
     loads = wire_loads(ROOT / "cells" / "arran_analog.spice")

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Arran controller reset test in Icarus."""
 
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.run import work_folder  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "arran_sar.sv", ROOT / "tests" / "rtl" / "tb_reset.sv"]
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$")
 
@@ -57,14 +58,8 @@ def main():
         if not source.is_file():
             fail(f"missing {source}")
 
-    scratch = os.environ.get("SIGNOFF_DIR")
-    if scratch:
-        work = Path(scratch)
-        work.mkdir(parents=True, exist_ok=True)
+    with work_folder("arran_reset_") as work:
         unknown = run(work)
-    else:
-        with tempfile.TemporaryDirectory(prefix="arran_reset_") as folder:
-            unknown = run(Path(folder))
     print(f"unknown_outputs = {unknown}")
 
 

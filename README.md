@@ -115,9 +115,9 @@ ground at tt, ss_cold and ff_hot.
 You need the tools that this machine provides on its PATH: ngspice 45 (with d_cosim and
 `ngspice vlnggen`), Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the
 OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. The tests, the model and the controller
-bench run in a Python environment that `make venv` makes in `build/venv` from PyPI (pytest,
-numpy 2.4.6 and cocotb 2.1.0). `signoff` is not
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. The tests and the controller bench run
+in a Python environment that `make venv` makes in `build/venv` from PyPI (pytest and cocotb
+2.1.0). `signoff` is not
 part of this repository but the project needs it: `make test` ends by running it on both
 configurations, and only its last line, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
