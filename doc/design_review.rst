@@ -219,7 +219,8 @@ Review of the plan for the drawn core, the model and the flow
      - Costs a session
      - A budget of 420 s a whole-converter run, measured once at the end: met by dc and dc2, missed
        by wake (454 to 480 s). With the agreement runs added, twelve runs overlap and every one
-       takes 454 to 581 s, while the whole CI run takes 21 min 29 s and 135 CPU-minutes. The
+       takes 454 to 696 s, while the whole CI run takes 21 to 24 minutes and 135 to 149
+       CPU-minutes. The
        budget's miss is listed in ``signoff/pending``.
      - The README's run-time table.
    * - P3

@@ -25,7 +25,7 @@ so the bias starts while the controller synchronises PD and takes a 6-cycle firs
 
 ## Results
 
-The figures below were made by the clean-clone CI run, `make test` (which runs
+The figures below were made by the clean-clone CI run (commit a9b530b, the same figures as at b397b70), `make test` (which runs
 `signoff run signoff/comparator.toml` and `signoff run signoff/arran.toml`), at the corners named,
 with the controller's RTL in d_cosim. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 passives wcs) and ff_hot (ff, 1.32 V, 100 C, passives bcs). AVDD and DVDD are one supply on
@@ -82,28 +82,32 @@ simulator's time-step aborts.
 
 ### Run times
 
-From the same CI run, on this 8-core machine with every run sharing it, each run's wall time:
+From the last CI run (commit a9b530b), on this 8-core machine with every run sharing it, each
+run's wall time:
 
 | Bench | Wall time under the full run |
 |---|---|
-| dc | 454 to 484 s |
-| dc2 | 467 to 509 s |
-| wake | 557 to 581 s |
-| agree | 479 to 495 s |
-| pd (ff_hot) | 57 s |
-| offset, one sample | 15 s on average (90 samples) |
-| model | 23 to 42 s |
-| flow | 101 s |
-| bias | 16 to 20 s |
-| noise | 2 to 3 s |
-| logic | 5 s |
+| dc | 517 to 550 s |
+| dc2 | 497 to 538 s |
+| wake | 634 to 696 s |
+| agree | 526 to 554 s |
+| pd (ff_hot) | 56 s |
+| offset, one sample | 16 s on average (90 samples) |
+| model | 28 to 42 s |
+| flow | 113 s |
+| bias | 17 to 22 s |
+| noise | 3 to 4 s |
+| logic | 4 s |
 
-The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 21 min 29 s of wall
-time and 135 CPU-minutes (8,083 s of user and system time), within the 30-minute aim and the
-150 CPU-minute budget. Each whole-converter run has a budget of 420 s under a full run, and none
-meets it now that twelve of them overlap: the dc, dc2, wake and agree runs take 454 to 581 s.
-This is listed in `signoff/pending`. The run before this one took 160 CPU-minutes, 50 of them in
-the offset bench, which now strobes at 32 MHz (see Mismatch runs, section Comparator offset, 200 samples).
+The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 23 min 31 s of wall
+time and 149 CPU-minutes (8,940 s of user and system time), within the 30-minute aim and the
+150 CPU-minute budget, but with no margin. The run before it, of the same benches at commit
+b397b70, gave every figure above unchanged in 21 min 29 s and 135 CPU-minutes, so the CPU time
+moves by about 10% from run to run on this machine. Each whole-converter run has a budget of 420
+s under a full run, and none meets it now that twelve of them overlap: the dc, dc2, wake and agree
+runs take 497 to 696 s. This is listed in `signoff/pending`. An earlier run took 160
+CPU-minutes, 50 of them in the offset bench, which now strobes at 32 MHz (see Mismatch runs,
+section Comparator offset, 200 samples).
 
 The inputs beyond the range (`benches/overrange.sp`, VREF + 50 mV and then -50 mV) are a bench of
 the project's own with no row, so `signoff run` does not run it. With `signoff sim

@@ -11,7 +11,7 @@ VCM. The bit switches then throw each bottom plate to ground or VREF, and the co
 top plate against VCM, MSB first. Full scale is VREF (0.8 V), so 1 LSB is 781 uV. Arran has no
 trim, so its offset and gain error are reported, not bounded.
 
-Every figure below names the run that made it. Most come from the clean-clone CI run, which runs
+Every figure below names the run that made it. Most come from the clean-clone CI run (commit a9b530b), which runs
 `signoff run signoff/arran.toml` at the three corners of the specification:
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors |
@@ -294,4 +294,4 @@ These items are open on the project's list of pending items, `signoff/pending`:
 | Item | State |
 |---|---|
 | Simulator time-step aborts | Two converter transients stopped with "Timestep too small" while the latch regenerated. No abort was seen with the settings now in use, but an input that nobody chose could still stop a run. This is a limit of the simulation, not a figure of the macro. |
-| Whole-converter run time | The dc, dc2, wake and agree benches take 454 to 581 s a corner in CI, over the project's own budget of 420 s a run. The whole CI run stays within its 30 minutes and 150 CPU-minutes. It does not affect any figure. |
+| Whole-converter run time | The dc, dc2, wake and agree benches take 497 to 696 s a corner in CI, over the project's own budget of 420 s a run. The whole CI run stays within its 30 minutes and 150 CPU-minutes. It does not affect any figure. |
