@@ -65,9 +65,15 @@ offset-slow-hot:
 KLAYOUT ?= klayout
 KLAYOUT_PDK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# one script a drawn leaf, each writing build/layout/CELL.gds
+LAYOUT_SCRIPTS := $(wildcard $(addprefix layout/,comparator.py cdac.py sampler.py switchbank.py \
+	sequencer.py pdbuf.py clkgate.py outinv.py))
+
 .PHONY: layout layout-png rules
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/comparator.py
+	@for script in $(LAYOUT_SCRIPTS); do \
+		KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r $$script || exit 1; \
+	done
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py

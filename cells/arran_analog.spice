@@ -12,7 +12,7 @@ xclk avdd avss clk strobe_en pd_a strobe arran_clkgate
 * sampler and array
 xsamp avdd avss vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt
 + top_on top_on_b samp samp_b arran_sampler
-xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt arran_cdac
+xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt avss arran_cdac
 
 * bottom-plate switches, scaled with each plate's unit count
 xbs9 avdd avss vref p9 bit9 en pd_a arran_bitswitch scale=512

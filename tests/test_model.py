@@ -53,7 +53,7 @@ def test_committed_array_has_binary_unit_counts():
 
 
 def netlist(lines):
-    return ".subckt arran_cdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt\n" + "\n".join(lines) + "\n.ends\n"
+    return ".subckt arran_cdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt avss\n" + "\n".join(lines) + "\n.ends\n"
 
 
 def unit_lines(counts, size="1.14u"):

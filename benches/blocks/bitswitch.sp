@@ -20,7 +20,7 @@ cen_w en 0 30f
 
 * array held by an open sampler, top starting at VCM
 xsamp avdd 0 vcm vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 avdd 0 avdd arran_sampler
-xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt arran_cdac
+xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 arran_cdac
 ctop_w top 0 25f
 * latch input estimated
 ccmp top 0 20f

@@ -1,13 +1,13 @@
 * Arran CDAC charge sharing and total capacitance
 
 * array with the MSB driven, the rest grounded and top floating behind a leak resistor
-xdac top p9 rest rest rest rest rest rest rest rest rest rest arran_cdac
+xdac top p9 rest rest rest rest rest rest rest rest rest rest 0 arran_cdac
 vmsb p9 0 dc 0 ac 1
 vrest rest 0 dc 0
 rleak top 0 1e12
 
 * second array with every plate driven and top held at ground for the total
-xtot topt all all all all all all all all all all all arran_cdac
+xtot topt all all all all all all all all all all all 0 arran_cdac
 vall all 0 dc 0 ac 1
 vtopt topt 0 0
 

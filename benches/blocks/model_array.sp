@@ -15,7 +15,7 @@ vunit unit 0 dc 0 ac 1
 
 * top plate in hold: plates grounded, switches off, comparator biased with the strobe low
 xsa avdd 0 vina vcm topa 0 0 0 0 0 0 0 0 0 0 0 off on off on arran_sampler
-xda topa 0 0 0 0 0 0 0 0 0 0 0 arran_cdac
+xda topa 0 0 0 0 0 0 0 0 0 0 0 0 arran_cdac
 ctopa topa 0 {ctop_wire}
 xcmpa avdd 0 vcm topa 0 0 avdd cmpa arran_comparator
 vina vina 0 {vin_hold}
@@ -34,7 +34,7 @@ vspb spb 0 pwl(0 0 22n 0 22.5n {vdd})
 vinb srcb 0 {vin_hold}
 rinb srcb vinb 1k
 xsb avdd 0 vinb vcm topb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt ton tonb sp spb arran_sampler
-xdb topb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt arran_cdac
+xdb topb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt 0 arran_cdac
 ctopb topb 0 {ctop_wire}
 xcmpb avdd 0 vcm topb 0 0 avdd cmpb arran_comparator
 

@@ -26,7 +26,7 @@ xpdbuf avdd 0 pd pd_a pd_b arran_pdbuf
 xseq avdd 0 hold pd_a top_on top_on_b samp samp_b en arran_sequencer
 xclk avdd 0 clk strobe_en pd_a strobe arran_clkgate
 xsamp avdd 0 vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt top_on top_on_b samp samp_b arran_sampler
-xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt arran_cdac
+xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 arran_cdac
 xbs9 avdd 0 vref p9 bit9 en pd_a arran_bitswitch scale=512
 xbs8 avdd 0 vref p8 bitlow en pd_a arran_bitswitch scale=256
 xbs7 avdd 0 vref p7 bitlow en pd_a arran_bitswitch scale=128

@@ -14,7 +14,7 @@ vdelta p9r vr 1m
 xsr avdd 0 vr vcm vcm p9r vr vr vr vr vr vr vr vr vr vr on off on off arran_sampler
 
 * MSB capacitance of a second array, plates driven, top grounded
-xdc topc p9c 0 0 0 0 0 0 0 0 0 0 arran_cdac
+xdc topc p9c 0 0 0 0 0 0 0 0 0 0 0 arran_cdac
 vp9c p9c 0 dc 0 ac 1
 vtopc topc 0 0
 
@@ -23,7 +23,7 @@ vsrc src 0 pwl(0 0 10n 0 10.5n {vref} 300n {vref} 300.5n 0)
 rvin src vin 1k
 cvin_w vin 0 40f
 xst avdd 0 vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt on off on off arran_sampler
-xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt arran_cdac
+xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 arran_cdac
 ctop_w top 0 25f
 
 * hold entry at VIN = 0.2 V and 0.6 V: top switch opens at 400 ns, VIN gates 2 ns later
@@ -34,12 +34,12 @@ vspb spb 0 pwl(0 0 402n 0 402.5n {vdd})
 vinlo srclo 0 0.2
 rinlo srclo vinlo 1k
 xslo avdd 0 vinlo vcm toplo q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qt ton tonb sp spb arran_sampler
-xdlo toplo q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qt arran_cdac
+xdlo toplo q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qt 0 arran_cdac
 ctoplo toplo 0 45f
 vinhi srchi 0 0.6
 rinhi srchi vinhi 1k
 xshi avdd 0 vinhi vcm tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt ton tonb sp spb arran_sampler
-xdhi tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt arran_cdac
+xdhi tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt 0 arran_cdac
 ctophi tophi 0 45f
 
 .option method=gear reltol=1e-4

@@ -19,7 +19,7 @@ xinv hold_in hold dvdd 0 arran_outinv
 * sequencer, sampler, array and bit switches as on the macro
 xseq avdd 0 hold pd top_on top_on_b samp samp_b en arran_sequencer
 xsamp avdd 0 vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt top_on top_on_b samp samp_b arran_sampler
-xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt arran_cdac
+xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 arran_cdac
 xbs9 avdd 0 vref p9 avdd en pd arran_bitswitch scale=512
 xbs8 avdd 0 vref p8 0 en pd arran_bitswitch scale=256
 xbs7 avdd 0 vref p7 0 en pd arran_bitswitch scale=128
