@@ -22,10 +22,11 @@ include rtl/Makefile.inc
 # typed-out netlists and stimuli, committed beside their generators
 generated:
 	$(PYTHON) cells/make_cdac.py
+	$(PYTHON) cells/make_switchbank.py
 	$(PYTHON) benches/make_dc_input.py
 
 check-generated: generated
-	git diff --exit-code -- cells/arran_cdac.spice benches/dc_input.inc
+	git diff --exit-code -- cells/arran_cdac.spice cells/arran_switchbank.spice benches/dc_input.inc
 
 # convert a few inputs at typical and print each code as it comes
 convert: all
@@ -36,9 +37,20 @@ test: check-generated pytest rtl-test rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed once all have ended.
+SIGNOFF_CONFIGS := comparator drawn arran
+
 signoff: all
-	$(SIGNOFF) run signoff/comparator.toml
-	$(SIGNOFF) run signoff/arran.toml
+	@mkdir -p build
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff: run signoff/$$config.toml"; \
+		$(SIGNOFF) run signoff/$$config.toml > build/signoff-$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff: signoff/$$config.toml"; cat build/signoff-$$config.log; \
+	done; \
+	exit $$status
 
 # block benches at the corner crossings, outside CI
 crossings: all
@@ -47,6 +59,12 @@ crossings: all
 # whole converter's DC set over mismatch samples at tt and ss_cold, outside CI
 dc-mismatch: all
 	$(PYTHON) benches/dc_mismatch.py --samples 8 --corners tt,ss_cold
+
+# DC set against VREF's source resistance at tt and ss_cold, outside CI
+VREF_JOBS ?= 4
+.PHONY: vref-sweep
+vref-sweep: all
+	$(PYTHON) benches/vref_sweep.py --cores $(VREF_JOBS)
 
 # comparator offset over 200 fixed-seed samples at tt, outside CI
 OFFSET_JOBS ?= 3
@@ -77,10 +95,19 @@ layout:
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py
+	ARRAN_GDS=build/layout/arran_cdac.gds ARRAN_PNG=doc/cdac_layout.png \
+		KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py
 
-# LU.b and wide-metal spacing measured on the drawn core
+# LU.b and wide-metal spacing measured on every drawn leaf; the array alone has no devices
+PASSIVE_CELLS := arran_cdac
+
 rules: layout
-	$(KLAYOUT) -b -r layout/rules.py
+	@for script in $(LAYOUT_SCRIPTS); do \
+		cell=arran_$$(basename $$script .py); \
+		passive=$$(case " $(PASSIVE_CELLS) " in *" $$cell "*) echo 1;; *) echo 0;; esac); \
+		ARRAN_GDS=build/layout/$$cell.gds ARRAN_PASSIVE=$$passive $(KLAYOUT) -b -r layout/rules.py \
+			|| exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -30,3 +30,11 @@ xctl dvdd 0 clk rst_n pd cmp hold strobe_en
 * the top plate has no DC path at the operating point. rshunt gives each node 1e13 ohm to ground
 * (65 fA at VCM), and the operating point converges at tt, ss_cold and ff_hot.
 .option method=gear reltol=1e-3 rshunt=1e13
+
+* controller outputs at their reset levels for the operating point
+* d_cosim's outputs read 0 until its first step, which leaves the top plate floating in the
+* operating point, and at tt that failed once the first DC level moved a quarter LSB. With the
+* reset levels the top switch and the VIN gates are closed, and it converges at every corner.
+* In PD the analog gating holds every switch off whatever these levels are.
+.ic v(hold)=0 v(strobe_en)=0 v(bit9)={dvdd} v(bit8)=0 v(bit7)=0 v(bit6)=0 v(bit5)=0
++ v(bit4)=0 v(bit3)=0 v(bit2)=0 v(bit1)=0 v(bit0)=0

@@ -9,13 +9,6 @@ vclk clk_src 0 pulse(0 {dvdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vrst rst_src 0 pwl(0 0 {1.6*tclk} 0 {1.6*tclk+0.5n} {dvdd})
 vpd pd_src 0 0
 
-* controller outputs at their reset levels for the operating point
-* d_cosim's outputs read 0 until its first step, which leaves the top plate floating in the
-* operating point, and at tt that failed once the first level moved a quarter LSB. With the
-* reset levels the top switch and the VIN gates are closed, and it converges at every corner.
-.ic v(hold)=0 v(strobe_en)=0 v(bit9)={dvdd} v(bit8)=0 v(bit7)=0 v(bit6)=0 v(bit5)=0
-+ v(bit4)=0 v(bit3)=0 v(bit2)=0 v(bit1)=0 v(bit0)=0
-
 .control
 set num_threads=1
 tran 5n 16.5u
@@ -35,9 +28,9 @@ echo "idvdd_ua = $&idvdd_ua"
 echo "ivcm_ua = $&ivcm_ua"
 
 * record for the code reader
-linearize v(vsrc) v(hold) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+linearize v(vsrc) v(hold) v(drdy) v(xdut.top) v(xdut.strobe) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt v(vsrc) v(hold) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata dc.txt v(vsrc) v(hold) v(drdy) v(xdut.top) v(xdut.strobe) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -9,13 +9,6 @@ vclk clk_src 0 pulse(0 {dvdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vrst rst_src 0 pwl(0 0 {1.6*tclk} 0 {1.6*tclk+0.5n} {dvdd})
 vpd pd_src 0 0
 
-* controller outputs at their reset levels for the operating point
-* d_cosim's outputs read 0 until its first step, which leaves the top plate floating in the
-* operating point, and at tt that failed once the first level moved a quarter LSB. With the
-* reset levels the top switch and the VIN gates are closed, and it converges at every corner.
-.ic v(hold)=0 v(strobe_en)=0 v(bit9)={dvdd} v(bit8)=0 v(bit7)=0 v(bit6)=0 v(bit5)=0
-+ v(bit4)=0 v(bit3)=0 v(bit2)=0 v(bit1)=0 v(bit0)=0
-
 .control
 set num_threads=1
 tran 2.5n 8.3u

@@ -11,7 +11,9 @@ xtop_p top top_on_b vcm avdd sg13_lv_pmos w=8u l=0.13u ng=4
 * injection trim, one CDAC unit from the NMOS gate onto top
 * As top_on falls it takes back the charge that the PMOS, turning off first, leaves on top. The
 * converter's offset moves from -1 to -2 LSB to 0 LSB at all three corners.
-xtop_c top top_on cap_cmim w=1.14u l=1.14u
+* 1.14 x 1.15 um like the CDAC unit, because a 1.14 um square (1.2996 um^2) is under the
+* 1.30 um^2 that the kit's rule MIM.f asks of each MIM.
+xtop_c top top_on cap_cmim w=1.14u l=1.15u
 
 * VIN gates, width proportional to the plate down to the minimum
 * Both devices are weak near VIN = 0.55 V at ss, 0 C. MSB NMOS 40 um and PMOS 56 um hold

@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 UNIT_W = "1.14u"
-UNIT_L = "1.14u"
+UNIT_L = "1.15u"
 BITS = 10
 
 

@@ -91,6 +91,60 @@ class Drawing:
         cell = self.device(name, params)
         return cell, self.place(cell, x, y, rotation)
 
+    def mos(self, kind, w, l, ng, x, y, below=False):
+        """A MOS PCell whose active has its bottom at (x, y), or its top when below is set.
+        w is the total width in um. Returns its active, Metal1 strips and poly fingers."""
+        cell = self.device(kind, {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": ng})
+        height = max(b.top for b in self.shapes(cell, "Activ"))
+        trans = self.place(cell, x, y - height if below else y)
+        active = pya.DBox()
+        for b in self.shapes(cell, "Activ", trans):
+            active += b
+        strips = sorted(self.shapes(cell, "Metal1", trans), key=lambda b: b.left)
+        fingers = sorted(self.shapes(cell, "GatPoly", trans), key=lambda b: b.left)
+        return {"active": active, "strips": strips, "fingers": fingers}
+
+    def gate(self, device, above, joined=True):
+        """Poly and a contact over each finger, beyond the active's edge, under Metal1.
+        Joined fingers share one poly bar and one Metal1 bar. Returns the contact centres."""
+        sign = 1 if above else -1
+        fingers = device["fingers"]
+        edge = device["active"].top if above else device["active"].bottom
+        end = max(f.top for f in fingers) if above else min(f.bottom for f in fingers)
+        row = edge + sign * 0.41
+        centres = [(f.center().x, row) for f in fingers]
+        groups = [centres] if joined else [[c] for c in centres]
+        for group in groups:
+            left, right = group[0][0] - 0.15, group[-1][0] + 0.15
+            self.box("GatPoly", left, end, right, row + sign * 0.15)
+            self.box("Metal1", left - 0.01, row - 0.15, right + 0.01, row + 0.15)
+        for centre in centres:
+            self.square("Cont", *centre, 0.16)
+        return centres
+
+    def pads(self, device, above, skip=()):
+        """A Metal1 pad and a Via1 at the end of each strip not skipped (by index).
+        Returns the via centres, None for a skipped strip."""
+        sign = 1 if above else -1
+        edge = device["active"].top if above else device["active"].bottom
+        centres = []
+        for index, strip in enumerate(device["strips"]):
+            if index in skip:
+                centres.append(None)
+                continue
+            x = strip.center().x
+            self.box("Metal1", x - 0.145, edge - sign * 0.1, x + 0.145, edge + sign * 0.29)
+            self.square("Via1", x, edge + sign * 0.145, 0.19)
+            centres.append((x, edge + sign * 0.145))
+        return centres
+
+    def tap(self, kind, x1, x2, y):
+        """A horizontal ptap1 or ntap1 from x1 to x2 above y. Returns its Metal1."""
+        width = 0.78 if kind == "ptap1" else 1.0
+        cell, trans = self.pcell(kind, {"w": f"{width}u", "l": f"{x2 - x1:.3f}u"}, x2, y,
+                                 pya.Trans.R90)
+        return self.shapes(cell, "Metal1", trans)[0]
+
     def shapes(self, cell, layer, trans=pya.Trans()):
         """Boxes of one layer of a cell, in um, after trans."""
         found = set()

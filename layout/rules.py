@@ -84,7 +84,8 @@ def wide_spacing(metal, width, run, space, dbu):
 
 
 gds = os.environ.get("ARRAN_GDS", "build/layout/arran_comparator.gds")
-print(f"rules: reading {gds}")
+passive = os.environ.get("ARRAN_PASSIVE") == "1"
+print(f"rules: reading {gds}{' (passive cell)' if passive else ''}")
 if not os.path.isfile(gds):
     stop(f"{gds} is missing")
 layout = pya.Layout()
@@ -97,28 +98,42 @@ if len(tops) != 1:
     stop(f"{gds} has {len(tops)} top cells, not one")
 top = tops[0]
 dbu = layout.dbu
-for name, layer in [("Activ", ACTIV), ("pSD", PSD), ("Metal1", METALS["Metal1"])]:
-    if layout.find_layer(*layer) is None or region(layout, top, layer).is_empty():
-        stop(f"{gds} has no {name} ({layer[0]}/{layer[1]})")
+# A passive cell (the capacitor array) may hold substrate ties but no N+ area, so LU.b has
+# nothing to measure there; every other cell must hold devices and their ties.
+if passive:
+    if layout.find_layer(*ACTIV) is not None:
+        plus = region(layout, top, PSD) if layout.find_layer(*PSD) is not None else pya.Region()
+        if not (region(layout, top, ACTIV) - plus).is_empty():
+            stop(f"{gds} is passive but has N+ Activ ({ACTIV[0]}/{ACTIV[1]} outside pSD)")
+    if all(region(layout, top, layer).is_empty() for layer in METALS.values()
+           if layout.find_layer(*layer) is not None):
+        stop(f"{gds} has no metal")
+else:
+    for name, layer in [("Activ", ACTIV), ("pSD", PSD), ("Metal1", METALS["Metal1"])]:
+        if layout.find_layer(*layer) is None or region(layout, top, layer).is_empty():
+            stop(f"{gds} has no {name} ({layer[0]}/{layer[1]})")
 failed = False
 
 # LU.b
-active = region(layout, top, ACTIV)
-psd = region(layout, top, PSD)
-nwell = region(layout, top, NWELL)
-nplus = active - psd - nwell
-ties = (active & psd) - nwell
-distance = tie_distance(nplus, ties, dbu)
-print(f"rules: LU.b, N+ outside NWell {nplus.area() * dbu * dbu:.1f} um^2, "
-      f"{ties.count()} substrate ties")
-print(f"lu_b_max_um = {distance:.2f}")
-if distance > TIE_DISTANCE:
-    print(f"rules: LU.b violated, {distance:.2f} um against {TIE_DISTANCE} um")
-    failed = True
+if passive:
+    print("rules: LU.b not measured, the cell has no N+ area")
+else:
+    active = region(layout, top, ACTIV)
+    psd = region(layout, top, PSD)
+    nwell = region(layout, top, NWELL)
+    nplus = active - psd - nwell
+    ties = (active & psd) - nwell
+    distance = tie_distance(nplus, ties, dbu)
+    print(f"rules: LU.b, N+ outside NWell {nplus.area() * dbu * dbu:.1f} um^2, "
+          f"{ties.count()} substrate ties")
+    print(f"lu_b_max_um = {distance:.2f}")
+    if distance > TIE_DISTANCE:
+        print(f"rules: LU.b violated, {distance:.2f} um against {TIE_DISTANCE} um")
+        failed = True
 
 # spacing beside wide lines
 for name, layer in METALS.items():
-    metal = region(layout, top, layer)
+    metal = region(layout, top, layer) if layout.find_layer(*layer) is not None else pya.Region()
     if metal.is_empty():
         print(f"rules: {name} has no shapes")
         continue

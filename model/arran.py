@@ -15,7 +15,8 @@ BOLTZMANN = 1.380649e-23
 # 0.01 (1%) over the square root of its area in um^2.
 CMIM_MISMATCH = 0.01
 
-UNIT_LINE = re.compile(r"^x\S*\s+top\s+(p\d+|pt)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s*$", re.I)
+UNIT_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim((?:\s+\w+=\S+)*)\s*$", re.I)
+COUPLING_LINE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -46,26 +47,79 @@ def subcircuit(text, name):
     raise ModelError(f"{name} has no .ends")
 
 
-def unit_counts(text):
-    """Units per plate of arran_cdac ({'p9': 512, ..., 'pt': 1}) and the unit's w and l in m."""
+@dataclass(frozen=True)
+class ArrayNetlist:
+    """arran_cdac by net: units on each plate, plate-to-top coupling and the loads, in F."""
+    counts: dict
+    width: float
+    length: float
+    top_coupling: dict
+    plate_loads: dict
+    top_load: float
+
+
+def plate_names():
+    return [f"p{k}" for k in range(BITS)] + ["pt"]
+
+
+def read_array(text):
+    """arran_cdac of a schematic or an extracted netlist, read net by net.
+
+    A unit is a cap_cmim from top (its first terminal) to a plate, and a dummy one with both
+    terminals on avss, which is skipped. Every other capacitor couples two nets: to top it adds
+    to that plate's weight, and anywhere else it loads the plates and the top node it touches.
+    """
+    plates = plate_names()
     counts = {}
     sizes = set()
-    for line in subcircuit(text, "arran_cdac"):
-        if not line.strip() or line.startswith(("*", "+")):
+    coupling = dict.fromkeys(plates, 0.0)
+    loads = dict.fromkeys(plates, 0.0)
+    top_load = 0.0
+    lines = subcircuit(text, "arran_cdac")
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line.strip())
+    for line in joined:
+        unit = UNIT_LINE.match(line)
+        if unit:
+            first, second = unit.group(1).lower(), unit.group(2).lower()
+            settings = dict(item.lower().split("=", 1) for item in unit.group(3).split())
+            copies = int(spice_number(settings.get("m", "1")))
+            if first == second == "avss":
+                continue
+            if first != "top" or second not in plates:
+                raise ModelError(f"arran_cdac unit is neither top to a plate nor a dummy: {line}")
+            if "w" not in settings or "l" not in settings:
+                raise ModelError(f"arran_cdac unit has no w or l: {line}")
+            counts[second] = counts.get(second, 0) + copies
+            sizes.add((spice_number(settings["w"]), spice_number(settings["l"])))
             continue
-        match = UNIT_LINE.match(line.strip())
-        if not match:
-            raise ModelError(f"arran_cdac line is not a unit capacitor: {line.strip()}")
-        plate = match.group(1).lower()
-        counts[plate] = counts.get(plate, 0) + 1
-        sizes.add((spice_number(match.group(2)), spice_number(match.group(3))))
+        capacitor = COUPLING_LINE.match(line)
+        if not capacitor:
+            raise ModelError(f"arran_cdac line is neither a unit nor a capacitor: {line}")
+        first, second = capacitor.group(1).lower(), capacitor.group(2).lower()
+        value = spice_number(capacitor.group(3))
+        if first == second:
+            continue
+        if "top" in (first, second):
+            other = second if first == "top" else first
+            if other in plates:
+                coupling[other] += value
+            else:
+                top_load += value
+            continue
+        for net in (first, second):
+            if net in plates:
+                loads[net] += value
     if len(sizes) != 1:
         raise ModelError(f"arran_cdac has {len(sizes)} unit sizes, the model needs exactly one")
-    expected = [f"p{k}" for k in range(BITS)] + ["pt"]
-    if sorted(counts) != sorted(expected):
-        raise ModelError(f"arran_cdac plates are {sorted(counts)}, expected {sorted(expected)}")
+    if sorted(counts) != sorted(plates):
+        raise ModelError(f"arran_cdac plates are {sorted(counts)}, expected {sorted(plates)}")
     width, length = sizes.pop()
-    return counts, width, length
+    return ArrayNetlist(counts, width, length, coupling, loads, top_load)
 
 
 def unit_sigma(width, length):
@@ -73,12 +127,16 @@ def unit_sigma(width, length):
     return CMIM_MISMATCH / math.sqrt(width * length * 1e12)
 
 
-def plate_capacitances(counts, unit, sigma, seed=1):
-    """Capacitance of each bit plate (index k) and of the terminating plate, each unit drawn."""
+def plate_capacitances(array, unit, sigma, seed=1):
+    """Capacitance to top of each bit plate (index k) and of the terminating plate.
+
+    Each unit is drawn with the kit's mismatch, and the plate's coupling to top is added.
+    """
     draw = random.Random(seed)
 
     def plate(name):
-        return sum(unit * (1.0 + draw.gauss(0.0, sigma)) for _ in range(counts[name]))
+        units = sum(unit * (1.0 + draw.gauss(0.0, sigma)) for _ in range(array.counts[name]))
+        return units + array.top_coupling.get(name, 0.0)
 
     bits = tuple(plate(f"p{k}") for k in range(BITS))
     return bits, plate("pt")

@@ -8,8 +8,8 @@ import shutil
 import subprocess
 from dataclasses import replace
 
-from model.arran import (BITS, Parameters, plate_capacitances, spice_number, subcircuit,
-                         tracking_curve, unit_counts, unit_sigma)
+from model.arran import (BITS, Parameters, plate_capacitances, plate_names, read_array,
+                         spice_number, subcircuit, tracking_curve, unit_sigma)
 from model.run import setting
 from model.waveform import WaveformError, read_wrdata
 
@@ -30,8 +30,9 @@ HOLD_LEVEL = 0.4
 SOURCES = ("parameter sources: comparator offset from the extracted core (benches/offset.sp); "
            "comparator noise a schematic estimate from .noise on the bias, preamp and latch "
            "(benches/noise.sp); unit capacitor, top-plate capacitance, R_TG and injection from the "
-           "schematic array and sampler with the extracted core on the top plate "
-           "(benches/blocks/model_array.sp); unit counts from the simulated netlist; capacitor "
+           "array, sampler and sequencer with the core on the top plate (benches/blocks/model_array.sp), "
+           "each as the netlist gives it; each plate's units and coupling to top, and the plates' "
+           "loads, from arran_cdac in the simulated netlist; capacitor "
            "mismatch from the kit's statement; kT/C from the top-plate capacitance at the "
            "corner's temperature")
 
@@ -145,7 +146,8 @@ def measure_parameters(folder):
     vcm = setting("SIGNOFF_VCM")
     temperature = setting("SIGNOFF_TEMP") + 273.15
     netlist = pathlib.Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
-    counts, width, length = unit_counts(netlist)
+    array_netlist = read_array(netlist)
+    width, length = array_netlist.width, array_netlist.length
     loads = wire_loads(ROOT / "cells" / "arran_analog.spice")
     top_wire = loads.get("top", 0.0)
 
@@ -154,7 +156,8 @@ def measure_parameters(folder):
     array = run_deck(folder / "array", "array", ROOT / "benches" / "blocks" / "model_array.sp",
                      {"unit_w": f"{width:.6g}", "unit_l": f"{length:.6g}",
                       "ctop_wire": f"{top_wire:.6g}", "vin_hold": HOLD_LEVEL},
-                     ["unit_ff", "top_ff", "top_step_mv", "plate_step_mv"])
+                     ["unit_ff", "top_ff", "top_before_v", "plate_before_v", "top_final_v",
+                      "msb_final_v", "rest_final_v"])
     try:
         record = read_wrdata(folder / "array" / "rtg.txt", required=["rtg"])
     except WaveformError as error:
@@ -169,24 +172,32 @@ def measure_parameters(folder):
     noise = run_deck(folder / "noise", "noise", ROOT / "benches" / "noise.sp",
                      figures=["vn_mv_rms"])
 
-    # array from the unit counts and the kit's mismatch
+    # array from the plates' units and their coupling to top, with the kit's mismatch
     unit = array["unit_ff"] * 1e-15
     sigma = unit_sigma(width, length)
-    bits, terminating = plate_capacitances(counts, unit, sigma, seed=1)
+    bits, terminating = plate_capacitances(array_netlist, unit, sigma, seed=1)
+    even_bits, even_terminating = plate_capacitances(array_netlist, unit, 0.0)
     array_capacitance = sum(bits) + terminating
-    parasitic = array["top_ff"] * 1e-15 - sum(counts.values()) * unit
+    parasitic = array["top_ff"] * 1e-15 - sum(even_bits) - even_terminating
     if parasitic <= 0.0:
         raise BenchError(f"top-plate capacitance {array['top_ff']:.1f} fF is below the array's")
 
-    # charge the top switch leaves on the top node as it opens
-    top_step = array["top_step_mv"] * 1e-3
-    plate_step = array["plate_step_mv"] * 1e-3
-    injection = array_capacitance * (top_step - plate_step) + parasitic * top_step
+    # charge the top switch leaves on the top node as it opens, from the node's charge
+    # with the plates at VIN before the hold edge and at VREF (MSB) and ground once settled
+    nominal_array = sum(even_bits) + even_terminating
+    msb = even_bits[BITS - 1]
+    before = (nominal_array * (array["top_before_v"] - array["plate_before_v"])
+              + parasitic * array["top_before_v"])
+    after = (msb * (array["top_final_v"] - array["msb_final_v"])
+             + (nominal_array - msb) * (array["top_final_v"] - array["rest_final_v"])
+             + parasitic * array["top_final_v"])
+    injection = after - before
 
     # plates lag VIN through the source and their gates
-    sampled = array_capacitance + sum(loads.get(f"p{k}", 0.0) for k in range(BITS))
-    sampled += loads.get("pt", 0.0) + loads.get("vin", 0.0)
-    msb_plate = counts[f"p{BITS - 1}"] * unit + loads.get(f"p{BITS - 1}", 0.0)
+    plate_loads = {name: array_netlist.plate_loads[name] + loads.get(name, 0.0)
+                   for name in plate_names()}
+    sampled = array_capacitance + sum(plate_loads.values()) + loads.get("vin", 0.0)
+    msb_plate = even_bits[BITS - 1] + plate_loads[f"p{BITS - 1}"]
     curve = tracking_curve(resistances, SOURCE_RESISTANCE, sampled, msb_plate)
 
     parameters = Parameters(vref=vref, vcm=vcm, bit_capacitance=bits,
@@ -196,7 +207,6 @@ def measure_parameters(folder):
                             tracking=curve, sample_time=SAMPLE_TIME)
 
     # the same converter as a nominal transient sees it, without mismatch or noise
-    even_bits, even_terminating = plate_capacitances(counts, unit, 0.0)
     nominal = replace(parameters, bit_capacitance=even_bits,
                       terminating_capacitance=even_terminating).quiet()
 
@@ -209,6 +219,8 @@ def measure_parameters(folder):
         "unit_sigma_pct": sigma * 100,
         "array_pf": array_capacitance * 1e12,
         "top_parasitic_ff": parasitic * 1e15,
+        "array_top_load_ff": array_netlist.top_load * 1e15,
+        "msb_plate_load_ff": plate_loads[f"p{BITS - 1}"] * 1e15,
         "attenuation": attenuation,
         "injection_fc": injection * 1e15,
         "comparator_offset_mv": offset["offset_mv"],

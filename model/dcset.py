@@ -3,8 +3,12 @@
 from typing import NamedTuple
 
 from model.codes import read_codes, sampled_inputs
+from model.waveform import edges, value_at
 from model.linearity import code_error, ideal_code, offset_and_gain
 from model.waveform import WaveformError
+
+# the top plate is read this long before the last strobe, once the array has settled
+DECISION_LEAD = 2e-9
 
 BITS = 10
 POINTS = 16
@@ -58,6 +62,34 @@ def measure_dc(record, supply, vref):
 
     offset, gain = offset_and_gain(expected, codes, vref)
     return DcResult(codes, code_error(expected, codes), offset, gain)
+
+
+def last_decisions(record, supply, strobe="xdut.strobe", top="xdut.top", lead=DECISION_LEAD):
+    """(top plate voltage, trial word) at the last decision of each conversion in the record.
+
+    The last of the ten strobes between a conversion's hold edge and its DRDY tests bit 0,
+    so the trial word is the code with bit 0 set.
+    """
+    time = record["time"]
+    holds = edges(time, record["hold"], 0.5 * supply, rising=True)
+    strobes = edges(time, record[strobe], 0.5 * supply, rising=True)
+    found = []
+    for ready, code in read_codes(record, supply):
+        started = [instant for instant in holds if instant < ready]
+        if not started:
+            raise WaveformError(f"conversion ready at {ready:g} s has no hold edge before it")
+        decisions = [instant for instant in strobes if started[-1] < instant < ready]
+        if len(decisions) != BITS:
+            raise WaveformError(f"conversion ready at {ready:g} s has {len(decisions)} strobes, "
+                                f"expected {BITS}")
+        found.append((value_at(time, record[top], decisions[-1] - lead), code | 1))
+    return found
+
+
+def top_errors(levels, decisions, vref, vcm):
+    """Top plate against VCM at each last decision, less the ideal array's, in V."""
+    lsb = vref / 2**BITS
+    return [(vtop - vcm) - (word * lsb - level) for level, (vtop, word) in zip(levels, decisions)]
 
 
 def print_dc(result, vref, model_codes=None):

@@ -104,3 +104,46 @@ def test_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
     assert dc_post.main() == 1
+
+
+# top plate at the last decision
+
+def decision_record(tops, strobes=10):
+    """Two conversions; the top plate steps to a known level 20 ns before each last strobe."""
+    conversions = [(0.2e-6, 0.1, 1.4e-6, 128), (1.6e-6, 0.3, 2.8e-6, 385)]
+    record = converter_record(conversions, 3.0e-6)
+    time = record["time"]
+    strobe = [0.0] * len(time)
+    top = [0.65] * len(time)
+    for (hold, _, _, _), level in zip(conversions, tops):
+        rises = [hold + 0.15e-6 + index * 0.1e-6 for index in range(strobes)]
+        for index, instant in enumerate(time):
+            if any(rise <= instant < rise + 30e-9 for rise in rises):
+                strobe[index] = SUPPLY
+            if rises[-1] - 20e-9 <= instant < rises[-1] + 40e-9:
+                top[index] = level
+    record["xdut.strobe"] = strobe
+    record["xdut.top"] = top
+    return record
+
+
+def test_last_decision_reads_top_and_trial_word():
+    from model.dcset import last_decisions
+    found = last_decisions(decision_record([0.6504, 0.6491]), SUPPLY)
+    assert [word for _, word in found] == [129, 385]
+    assert [vtop for vtop, _ in found] == pytest.approx([0.6504, 0.6491])
+
+
+def test_missing_strobe_fails():
+    from model.dcset import last_decisions
+    with pytest.raises(WaveformError):
+        last_decisions(decision_record([0.65, 0.65], strobes=9), SUPPLY)
+
+
+def test_top_error_against_the_ideal_array():
+    from model.dcset import top_errors
+    # word 129 ideally puts top 129 LSB - VIN above VCM
+    level = 128.75 * LSB
+    errors = top_errors([level, level], [(0.65 + 0.25 * LSB, 129), (0.65 + 0.5 * LSB, 129)],
+                        VREF, 0.65)
+    assert [error / LSB for error in errors] == pytest.approx([0.0, 0.25])

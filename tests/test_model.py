@@ -4,8 +4,8 @@ from dataclasses import replace
 
 import pytest
 
-from model.arran import (BITS, Converter, ModelError, ideal_parameters, plate_capacitances,
-                         transitions, unit_counts, unit_sigma)
+from model.arran import (BITS, ArrayNetlist, Converter, ModelError, ideal_parameters,
+                         plate_capacitances, plate_names, read_array, transitions, unit_sigma)
 from model import bench
 from model.spectrum import dynamic_figures, linearity, worst
 
@@ -28,8 +28,13 @@ def sine_codes(parameters, seed=1):
     return Converter(parameters, seed).convert_signal(signal, [n / FS for n in range(POINTS)])
 
 
+def array_of(counts):
+    empty = dict.fromkeys(plate_names(), 0.0)
+    return ArrayNetlist(counts, 1.14e-6, 1.14e-6, dict(empty), dict(empty), 0.0)
+
+
 def with_counts(counts, unit=2.13e-15, sigma=0.0):
-    bits, terminating = plate_capacitances(counts, unit, sigma)
+    bits, terminating = plate_capacitances(array_of(counts), unit, sigma)
     return replace(ideal_parameters(VREF, VCM), bit_capacitance=bits,
                    terminating_capacitance=terminating)
 
@@ -42,8 +47,9 @@ def binary_counts():
 
 # unit counts of the committed netlist
 
-def test_committed_array_has_binary_unit_counts():
-    counts, width, length = unit_counts((ROOT / "cells" / "arran_cdac.spice").read_text())
+def test_committed_array_has_binary_read_array():
+    array = read_array((ROOT / "cells" / "arran_cdac.spice").read_text())
+    counts, width, length = array.counts, array.width, array.length
     print(f"unit counts: {counts}")
     for k in range(BITS):
         assert counts[f"p{k}"] == 2**k, f"p{k}"
@@ -64,7 +70,7 @@ def unit_lines(counts, size="1.14u"):
 def test_halved_plate_is_counted():
     counts = binary_counts()
     counts["p7"] = 64
-    found, _, _ = unit_counts(netlist(unit_lines(counts)))
+    found = read_array(netlist(unit_lines(counts))).counts
     assert found["p7"] == 64 and sum(found.values()) == 960
 
 
@@ -72,24 +78,74 @@ def test_mixed_unit_sizes_fail():
     lines = unit_lines(binary_counts())
     lines[0] = lines[0].replace("w=1.14u", "w=2.28u")
     with pytest.raises(ModelError):
-        unit_counts(netlist(lines))
+        read_array(netlist(lines))
 
 
 def test_missing_plate_fails():
     counts = binary_counts()
     del counts["pt"]
     with pytest.raises(ModelError):
-        unit_counts(netlist(unit_lines(counts)))
+        read_array(netlist(unit_lines(counts)))
 
 
 def test_foreign_line_fails():
     with pytest.raises(ModelError):
-        unit_counts(netlist(unit_lines(binary_counts()) + ["r1 top p9 1k"]))
+        read_array(netlist(unit_lines(binary_counts()) + ["r1 top p9 1k"]))
+
+
+def test_unit_not_on_top_fails():
+    lines = unit_lines(binary_counts())
+    lines[3] = "X3 p9 p8 cap_cmim w=1.14u l=1.14u"
+    with pytest.raises(ModelError):
+        read_array(netlist(lines))
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ModelError):
+        read_array(netlist(unit_lines(binary_counts()) + ["C7 top p9"]))
+
+
+def extracted_lines():
+    """An extraction as Magic writes it: devices renumbered, dummies, coupling capacitors."""
+    lines = [f"X{index} top {plate} cap_cmim w=1.14u l=1.14u"
+             for index, plate in enumerate(plate for plate, count in reversed(binary_counts().items())
+                                           for _ in range(count))]
+    lines += [f"X{2000 + index} avss avss cap_cmim w=1.14u l=1.14u" for index in range(136)]
+    lines += ["C0 top p9 2.5e-16", "C1 p9 top 1.0e-16", "C2 top p0 0.05f", "C3 top avss 30f",
+              "C4 p9 p8 4.8e-16", "C5 p8 avss 1.2e-15", "C6 p0 pt 0.2f", "C7 avss top 5f"]
+    return lines
+
+
+def test_extracted_array_is_read_by_net():
+    array = read_array(netlist(extracted_lines()))
+    assert array.counts == binary_counts()
+    assert array.top_coupling["p9"] == pytest.approx(3.5e-16)
+    assert array.top_coupling["p0"] == pytest.approx(0.05e-15)
+    assert array.top_coupling["p8"] == 0.0
+    assert array.top_load == pytest.approx(35e-15)
+    assert array.plate_loads["p9"] == pytest.approx(4.8e-16)
+    assert array.plate_loads["p8"] == pytest.approx(4.8e-16 + 1.2e-15)
+    assert array.plate_loads["pt"] == pytest.approx(0.2e-15)
+
+
+def test_coupling_to_top_adds_to_the_weight():
+    array = read_array(netlist(extracted_lines()))
+    bits, terminating = plate_capacitances(array, 2e-15, 0.0)
+    assert bits[9] == pytest.approx(512 * 2e-15 + 3.5e-16)
+    assert bits[8] == pytest.approx(256 * 2e-15)
+    assert terminating == pytest.approx(2e-15)
+
+
+def test_continued_unit_line_and_copies():
+    lines = unit_lines(binary_counts())
+    lines = [line for line in lines if not line.startswith("xcp9_")]
+    lines += ["X9 top p9 cap_cmim", "+ w=1.14u l=1.14u m=512"]
+    assert read_array(netlist(lines)).counts["p9"] == 512
 
 
 def test_missing_array_fails():
     with pytest.raises(ModelError):
-        unit_counts(".subckt other a b\n.ends\n")
+        read_array(".subckt other a b\n.ends\n")
 
 
 def test_kit_mismatch_of_one_unit():
@@ -216,8 +272,8 @@ def test_kit_mismatch_keeps_dnl_small():
 
 def test_wire_loads_of_the_analog_top():
     loads = bench.wire_loads(ROOT / "cells" / "arran_analog.spice")
-    assert loads["top"] == pytest.approx(55e-15)
-    assert loads["p9"] == pytest.approx(159e-15)
+    assert loads["top"] == pytest.approx(25e-15)
+    assert "p9" not in loads
     assert loads["vin"] == pytest.approx(40e-15)
 
 

@@ -30,9 +30,12 @@ def draw(tmp_path, boxes, name="case.gds"):
     return path
 
 
-def rules(path):
+def rules(path, passive=False):
+    env = {"ARRAN_GDS": str(path), "PATH": "/usr/local/bin:/usr/bin:/bin"}
+    if passive:
+        env["ARRAN_PASSIVE"] = "1"
     result = subprocess.run(["klayout", "-b", "-r", str(RULES)], capture_output=True, text=True,
-                            env={"ARRAN_GDS": str(path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                            env=env)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     return result.returncode, figures, result.stdout + result.stderr
 
@@ -143,3 +146,38 @@ def test_missing_layer_fails(tmp_path):
     status, figures, log = rules(draw(tmp_path, [(METAL1, 0, 0, 5, 1)]))
     assert status != 0
     assert "no Activ" in log
+
+
+METAL5 = (67, 0)
+
+
+def test_passive_cell_checks_metal_alone(tmp_path):
+    # two 2.34 um Metal5 plates 0.24 um apart pass; 0.2 um apart they do not
+    boxes = [(METAL5, 0, 0, 2.34, 2.34), (METAL5, 2.58, 0, 4.92, 2.34)]
+    status, figures, log = rules(draw(tmp_path, boxes), passive=True)
+    assert status == 0, log
+    assert "lu_b_max_um" not in figures
+    assert float(figures["metal5_w0p39_space_um"]) == pytest.approx(0.24, abs=0.001)
+    boxes[1] = (METAL5, 2.54, 0, 4.88, 2.34)
+    status, figures, log = rules(draw(tmp_path, boxes), passive=True)
+    assert status == 1, log
+    assert figures["metal5_w0p39_violations"] == "1"
+
+
+def test_passive_cell_may_hold_substrate_ties(tmp_path):
+    status, figures, log = rules(draw(tmp_path, TIE + [(METAL5, 0, 0, 2.34, 2.34)]), passive=True)
+    assert status == 0, log
+    assert "lu_b_max_um" not in figures
+
+
+def test_passive_cell_with_nplus_fails(tmp_path):
+    boxes = TIE + [(ACTIV, 5, 0, 6, 1), (METAL5, 0, 0, 2.34, 2.34)]
+    status, figures, log = rules(draw(tmp_path, boxes), passive=True)
+    assert status != 0
+    assert "passive but has N+ Activ" in log
+
+
+def test_passive_cell_without_metal_fails(tmp_path):
+    status, figures, log = rules(draw(tmp_path, [((36, 0), 0, 0, 1.14, 1.14)]), passive=True)
+    assert status != 0
+    assert "no metal" in log

@@ -1,9 +1,12 @@
 * Arran array and sampler figures for the model
-* benches/model.py sets unit_w, unit_l (the CDAC unit), ctop_wire (the top plate's wire load)
-* and vin_hold.
+* benches/model.py sets unit_w, unit_l (the CDAC unit), ctop_wire (the top plate's wire load
+* between the array and the core) and vin_hold.
 
 * supplies, references and gate levels
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 10
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
 von on 0 {vdd}
@@ -26,17 +29,20 @@ vsw vr 0 0.4
 vdelta p9r vr 1m
 xsr avdd 0 vr vcm vcm p9r vr vr vr vr vr vr vr vr vr vr on off on off arran_sampler
 
-* hold entry at vin_hold: top switch opens at 20 ns, the VIN gates 2 ns later
-vton ton 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
-vtonb tonb 0 pwl(0 0 20n 0 20.5n {vdd})
-vsp sp 0 pwl(0 {vdd} 22n {vdd} 22.5n 0)
-vspb spb 0 pwl(0 0 22n 0 22.5n {vdd})
+* hold entry at vin_hold, with the converter's own sequencer driving the top switch
+* hold rises at 20 ns through a controller output inverter. The top switch opens first, then the
+* VIN gates, then the bank throws the MSB plate to VREF and the rest to ground.
+vhold hold_src 0 pwl(0 {dvdd} 20n {dvdd} 20.5n 0)
+rhold hold_src hold_in 100
+xhold hold_in hold dvdd 0 arran_outinv
+xseq avdd 0 hold 0 ton tonb sp spb en arran_sequencer
 vinb srcb 0 {vin_hold}
 rinb srcb vinb 1k
 xsb avdd 0 vinb vcm topb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt ton tonb sp spb arran_sampler
 xdb topb b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt 0 arran_cdac
 ctopb topb 0 {ctop_wire}
 xcmpb avdd 0 vcm topb 0 0 avdd cmpb arran_comparator
+xbank avdd 0 vref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt avdd 0 0 0 0 0 0 0 0 0 en 0 arran_switchbank
 
 .option method=gear reltol=1e-4
 .control
@@ -58,15 +64,27 @@ set wr_singlescale
 set wr_vecnames
 wrdata rtg.txt rtg
 
-* top and plate steps across the top switch's turn-off, before the VIN gates open
-tran 0.02n 23n 0 0.05n
+* top plate before the hold edge and once the bank has settled the plates
+* The plates move with the VIN gates' own injection as they open, which leaves the top node's
+* charge alone, so the charge is read from the settled plates at VREF and ground.
+tran 0.02n 50n 0 0.05n
+let middle = 0.5*v(avdd)[0]
 meas tran top_before find v(topb) at=19.9n
-meas tran top_after find v(topb) at=21.9n
 meas tran plate_before find v(b9) at=19.9n
-meas tran plate_after find v(b9) at=21.9n
-let top_step_mv = (top_after - top_before)*1e3
-let plate_step_mv = (plate_after - plate_before)*1e3
-echo "top_step_mv = $&top_step_mv"
-echo "plate_step_mv = $&plate_step_mv"
+meas tran top_final find v(topb) at=49n
+meas tran msb_final find v(b9) at=49n
+meas tran rest_final find v(b8) at=49n
+meas tran top_off_ns when v(ton)=middle fall=1
+meas tran samp_off_ns when v(sp)=middle fall=1
+meas tran en_on_ns when v(en)=middle rise=1
+let gap_ns = (samp_off_ns - top_off_ns)*1e9
+let en_gap_ns = (en_on_ns - samp_off_ns)*1e9
+echo "top_before_v = $&top_before"
+echo "plate_before_v = $&plate_before"
+echo "top_final_v = $&top_final"
+echo "msb_final_v = $&msb_final"
+echo "rest_final_v = $&rest_final"
+echo "top_to_vin_gates_ns = $&gap_ns"
+echo "vin_gates_to_bank_ns = $&en_gap_ns"
 .endc
 .end

@@ -27,17 +27,8 @@ xseq avdd 0 hold pd_a top_on top_on_b samp samp_b en arran_sequencer
 xclk avdd 0 clk strobe_en pd_a strobe arran_clkgate
 xsamp avdd 0 vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt top_on top_on_b samp samp_b arran_sampler
 xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 arran_cdac
-xbs9 avdd 0 vref p9 bit9 en pd_a arran_bitswitch scale=512
-xbs8 avdd 0 vref p8 bitlow en pd_a arran_bitswitch scale=256
-xbs7 avdd 0 vref p7 bitlow en pd_a arran_bitswitch scale=128
-xbs6 avdd 0 vref p6 bitlow en pd_a arran_bitswitch scale=64
-xbs5 avdd 0 vref p5 bitlow en pd_a arran_bitswitch scale=32
-xbs4 avdd 0 vref p4 bitlow en pd_a arran_bitswitch scale=16
-xbs3 avdd 0 vref p3 bitlow en pd_a arran_bitswitch scale=8
-xbs2 avdd 0 vref p2 bitlow en pd_a arran_bitswitch scale=4
-xbs1 avdd 0 vref p1 bitlow en pd_a arran_bitswitch scale=2
-xbs0 avdd 0 vref p0 bitlow en pd_a arran_bitswitch scale=1
-xbst avdd 0 vref pt 0 en pd_a arran_bitswitch scale=1
+xbank avdd 0 vref p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt
++ bit9 bitlow bitlow bitlow bitlow bitlow bitlow bitlow bitlow bitlow en pd_a arran_switchbank
 
 * comparator input and latch clock, estimated
 ccmp top 0 50f

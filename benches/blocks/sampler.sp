@@ -42,7 +42,10 @@ xshi avdd 0 vinhi vcm tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt ton tonb sp spb arr
 xdhi tophi r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rt 0 arran_cdac
 ctophi tophi 0 45f
 
-.option method=gear reltol=1e-4
+* Loosen abstol to 100 pA, because the drawn sampler's 112 single-finger devices at the default
+* 1 pA take five to fifteen times the Newton iterations. The plates charge at uA to mA, and the
+* printed figures agree with a 1 pA run to four digits.
+.option method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
 

@@ -11,26 +11,16 @@ vvin vin_src 0 0.4
 rvin vin_src vin 1k
 vpd pd 0 0
 
-* hold from a controller output inverter: high from 50 ns to 150 ns
-vhold hold_src 0 pwl(0 {dvdd} 50n {dvdd} 50.5n 0 150n 0 150.5n {dvdd})
+* hold from a controller output inverter: high from 50 ns to 100 ns
+vhold hold_src 0 pwl(0 {dvdd} 50n {dvdd} 50.5n 0 100n 0 100.5n {dvdd})
 rhold hold_src hold_in 100
 xinv hold_in hold dvdd 0 arran_outinv
 
-* sequencer, sampler, array and bit switches as on the macro
+* sequencer, sampler, array and switch bank as on the macro
 xseq avdd 0 hold pd top_on top_on_b samp samp_b en arran_sequencer
 xsamp avdd 0 vin vcm top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt top_on top_on_b samp samp_b arran_sampler
 xdac top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt 0 arran_cdac
-xbs9 avdd 0 vref p9 avdd en pd arran_bitswitch scale=512
-xbs8 avdd 0 vref p8 0 en pd arran_bitswitch scale=256
-xbs7 avdd 0 vref p7 0 en pd arran_bitswitch scale=128
-xbs6 avdd 0 vref p6 0 en pd arran_bitswitch scale=64
-xbs5 avdd 0 vref p5 0 en pd arran_bitswitch scale=32
-xbs4 avdd 0 vref p4 0 en pd arran_bitswitch scale=16
-xbs3 avdd 0 vref p3 0 en pd arran_bitswitch scale=8
-xbs2 avdd 0 vref p2 0 en pd arran_bitswitch scale=4
-xbs1 avdd 0 vref p1 0 en pd arran_bitswitch scale=2
-xbs0 avdd 0 vref p0 0 en pd arran_bitswitch scale=1
-xbst avdd 0 vref pt 0 en pd arran_bitswitch scale=1
+xbank avdd 0 vref p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt avdd 0 0 0 0 0 0 0 0 0 en pd arran_switchbank
 
 * estimated wire loads, as on the analog top
 ctop_w top 0 25f
@@ -45,7 +35,7 @@ ccmp top 0 20f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.02n 250n uic
+tran 0.02n 130n uic
 
 * gate edges: off means within 10% of the rail
 meas tran vsup find v(avdd) at=20n
@@ -64,8 +54,8 @@ meas tran t_sampb_on when v(samp_b)=hi fall=1 td=20n
 meas tran t_top_on when v(top_on)=lo rise=1 td=20n
 meas tran t_topb_on when v(top_on_b)=hi fall=1 td=20n
 meas tran t_samp_hi when v(samp)=hi rise=1 td=20n
-meas tran t_bsp_off when v(xbs9.gate_p)=hi rise=1 td=20n
-meas tran t_bsn_off when v(xbs8.gate_n)=lo fall=1 td=20n
+meas tran t_bsp_off when v(xbank.p9_gate_p)=hi rise=1 td=20n
+meas tran t_bsn_off when v(xbank.p8_gate_n)=lo fall=1 td=20n
 meas tran t_sampb_lo when v(samp_b)=lo fall=1 td=20n
 
 * gaps between one switch turning off and the next starting to turn on
@@ -83,5 +73,9 @@ echo "samp_rise_ns = $&samp_rise_ns"
 let gap_switch_samp_ns = (min(t_samp_on, t_sampb_on) - max(t_bsp_off, t_bsn_off))*1e9
 echo "gap_switch_samp_ns = $&gap_switch_samp_ns"
 echo "sampb_fall_ns = $&sampb_fall_ns"
+
+* smallest of the gaps
+let gap_min_ns = min(min(gap_top_samp_ns, gap_samp_en_ns), min(gap_en_samp_ns, gap_switch_samp_ns))
+echo "gap_min_ns = $&gap_min_ns"
 .endc
 .end

@@ -1,4 +1,4 @@
-* Arran MSB bit switch settling with the array as load
+* Arran switch bank MSB settling with the array as load
 
 * supplies and references
 vavdd avdd 0 {vdd}
@@ -25,26 +25,17 @@ ctop_w top 0 25f
 * latch input estimated
 ccmp top 0 20f
 
-* bit switches as on the macro, every other bit at 0
-xbs9 avdd 0 vref p9 bit9 en pd arran_bitswitch scale=512
-xbs8 avdd 0 vref p8 0 en pd arran_bitswitch scale=256
-xbs7 avdd 0 vref p7 0 en pd arran_bitswitch scale=128
-xbs6 avdd 0 vref p6 0 en pd arran_bitswitch scale=64
-xbs5 avdd 0 vref p5 0 en pd arran_bitswitch scale=32
-xbs4 avdd 0 vref p4 0 en pd arran_bitswitch scale=16
-xbs3 avdd 0 vref p3 0 en pd arran_bitswitch scale=8
-xbs2 avdd 0 vref p2 0 en pd arran_bitswitch scale=4
-xbs1 avdd 0 vref p1 0 en pd arran_bitswitch scale=2
-xbs0 avdd 0 vref p0 0 en pd arran_bitswitch scale=1
-xbst avdd 0 vref pt 0 en pd arran_bitswitch scale=1
+* switch bank, every other bit at 0
+xbank avdd 0 vref p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt bit9 0 0 0 0 0 0 0 0 0 en pd arran_switchbank
 .ic v(top)={vcm}
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(top) v(p9) v(bit9) v(avdd) v(vref) v(lsb) v(xbank.p9_gate_n) v(xbank.p9_gate_p)
 tran 0.02n 100n
 
-* settling of top to 1/4 LSB after the MSB goes to VREF and back
+* settle top to 1/4 LSB after the MSB goes to VREF and back
 let ulsb = v(lsb)[0]
 meas tran vup find v(top) at=59n
 meas tran vdown find v(top) at=99n
@@ -64,8 +55,8 @@ echo "settle_down_ns = $&settle_down_ns"
 echo "settle_ns = $&settle_ns"
 
 * break-before-make: gate drive left on both MSB switches at once (PMOS source at vref)
-let drive_n = v(xbs9.gate_n)
-let drive_p = v(vref) - v(xbs9.gate_p)
+let drive_n = v(xbank.p9_gate_n)
+let drive_p = v(vref) - v(xbank.p9_gate_p)
 let overlap = (drive_n + drive_p - abs(drive_n - drive_p))/2
 meas tran overlap_max max overlap from=15n to=99n
 let bbm_overlap_mv = overlap_max*1e3
