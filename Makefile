@@ -79,13 +79,13 @@ offset-slow-hot:
 	$(SIGNOFF) sim signoff/arran.toml offset --corner ss_cold --at temp=100 --samples 30 -j $(OFFSET_JOBS) --out build/offset-slow-hot
 	$(PYTHON) benches/offset_stats.py build/offset-slow-hot/spec/values.csv "ss_cold temp=100.0" 30
 
-# comparator core layout, drawn with the kit's PCells
+# drawn leaves, from the kit's PCells
 KLAYOUT ?= klayout
 KLAYOUT_PDK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # one script a drawn leaf, each writing build/layout/CELL.gds
-LAYOUT_SCRIPTS := $(wildcard $(addprefix layout/,comparator.py cdac.py sampler.py switchbank.py \
-	sequencer.py pdbuf.py clkgate.py outinv.py))
+LAYOUT_SCRIPTS := $(addprefix layout/,comparator.py cdac.py sampler.py switchbank.py sequencer.py \
+	pdbuf.py clkgate.py outinv.py)
 
 .PHONY: layout layout-png rules
 layout:

@@ -29,7 +29,10 @@ xctl dvdd 0 clk rst_n pd cmp hold strobe_en
 * d_cosim's outputs read 0 until its first step, which the output inverters turn into hold, so
 * the top plate has no DC path at the operating point. rshunt gives each node 1e13 ohm to ground
 * (65 fA at VCM), and the operating point converges at tt, ss_cold and ff_hot.
-.option method=gear reltol=1e-3 rshunt=1e13
+* abstol=1e-10 halves the run at ff_hot, where the extracted leaves' single-finger devices
+* leak enough to need many more Newton steps at 1 pA, and leaves every code unchanged. The pd
+* deck reads nanoampere currents and sets 1 pA again.
+.option method=gear reltol=1e-3 rshunt=1e13 abstol=1e-10
 
 * controller outputs at their reset levels for the operating point
 * d_cosim's outputs read 0 until its first step, which leaves the top plate floating in the

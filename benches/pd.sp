@@ -2,6 +2,9 @@
 .param tclk=62.5n
 .include converter.inc
 
+* ngspice's own 1 pA, since the figure is a sum of nanoampere leakages
+.option abstol=1e-12
+
 * clock keeps running in power-down; VIN at mid-scale
 vclk clk_src 0 pulse(0 {dvdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vrst rst_src 0 pwl(0 0 {1.6*tclk} 0 {1.6*tclk+0.5n} {dvdd})

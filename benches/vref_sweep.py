@@ -64,7 +64,7 @@ def read_figures(folder, names):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ohms", default="10,300,1000,3000,10000")
+    parser.add_argument("--ohms", default="300,1000,3000,10000")
     parser.add_argument("--corners", default="tt,ss_cold")
     parser.add_argument("--cores", type=int, default=4)
     options = parser.parse_args()

@@ -47,7 +47,7 @@ def binary_counts():
 
 # unit counts of the committed netlist
 
-def test_committed_array_has_binary_read_array():
+def test_committed_array_has_binary_unit_counts():
     array = read_array((ROOT / "cells" / "arran_cdac.spice").read_text())
     counts, width, length = array.counts, array.width, array.length
     print(f"unit counts: {counts}")
@@ -55,7 +55,7 @@ def test_committed_array_has_binary_read_array():
         assert counts[f"p{k}"] == 2**k, f"p{k}"
     assert counts["pt"] == 1
     assert sum(counts.values()) == 2**BITS
-    assert (width, length) == (pytest.approx(1.14e-6), pytest.approx(1.14e-6))
+    assert (width, length) == (pytest.approx(1.14e-6), pytest.approx(1.15e-6))
 
 
 def netlist(lines):

@@ -241,6 +241,31 @@ decision of each level now lies about a quarter LSB from the trip point (0.18 mV
 tt), where the paragraph above had half an LSB. The abort below was once seen within 0.2 mV of the
 trip point. None came in these two runs.
 
+## Drawn leaves
+
+Every analog leaf is drawn by its own script under `layout/` and simulated from its capacitance
+extraction in every converter bench. The failures below were met while drawing them.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Every cap_cmim of the array and the sampler's trim unit failed DRC MIM.f (1,156 items) | A 1.14 by 1.14 um MIM is 1.2996 um^2, under the kit's minimum of 1.30 um^2 a device | The unit is 1.14 by 1.15 um (1.311 um^2) in `cells/make_cdac.py` and in the trim unit. The 1.15 um side runs along the 3.28 um row pitch, so the 2.58 um column pitch keeps the Metal5 plates 0.24 um apart |
+| TopMetal1 width errors on the dummy straps once the unit grew | The array script took the PCell's square as 1.14 um on both sides | The script takes both sides of the MIM from the unit's w and l |
+| The array's outer columns came out heavy, 0.81 LSB of weight error on p9 | The first straps ended 1.2 um past the outer plates, and each outer unit gained about 79 aF to top from its plate edge's fringe | Metal5 bars on avss 0.24 um outside the outer columns, under the straps, so that every column sees a neighbour: 0.17 LSB |
+| The east column still 17 aF a unit heavy, all on p9 (0.088 to 0.096 LSB, found by extracting a copy with one plate a column) | The outermost trunk has no trunk beyond it, so its fringe reached the strap run to the spine; the spine's distance mattered little | An avss Metal3 guard track under each side bar stands in for that neighbour: 0.041 to 0.048 LSB |
+| The top plate's load to avss and substrate was 55.9 fF, over the 55 fF budget | The dummy straps (7.6 fF), the west dummy column's strap (4.2 fF) and the strap run to the spine | The west strap ends stop at the bar and the dummy row straps move out by 0.185 um: 52.8 fF |
+| The array's extraction held a node `untied_substrate`, tied to ground through 1e15 ohm, with every plate's capacitance to substrate on it | The array had no substrate tie, so Magic could not join the substrate to avss, and the plates' 0.66 fF a unit of load floated in simulation | Two ptap1 ties under the avss bar. The model's reader refuses any element but units and capacitors, so such a netlist fails the dc and model benches |
+| Off-grid via shapes (DRC V2 to V4) in the array's centre columns | Track offsets of 0.2125 um | Track positions are rounded to the 5 nm grid |
+| Minimum-area errors M1.d, M2.d and M3.d, and pSD.b spacing, in the sampler, the switch bank and the small cells | Short pin drops, single-strip plate segments and a 0.6 um gap between PMOS PCells | Drops and segments run at least 0.22 um past their line or 0.6 um long, inner strips get a Metal1 pad, and PMOS rows are 0.7 um apart |
+| The sampler bench on the extraction took 184 s at tt against 12 s on the schematic | At abstol 1 pA its 112 single-finger devices needed 5 to 15 times the Newton iterations | The sampler bench sets abstol=1e-10 (43 s), and its figures match the 1 pA run to four digits |
+| The strobe-gate bench stopped with "Timestep too small" at ss_cold | A 20 ps print step | A 50 ps step in the small cells' benches |
+| The model's injection deck, driven by the sequencer, read 3.7 fC (-2.2 LSB of offset) at tt against the transistors' near-zero offset | It read the top plate as the VIN gates began to open, while their own gate edge was already kicking the plates by 0.13 V | The deck reads the top plate's charge before the hold edge and once the bank has settled the plates at VREF and ground, since the VIN gates' injection leaves the top node's charge alone: 0.083 fC at tt on the schematic leaves |
+| The three small cells' scripts repeated the same 139 lines (`duplicates`) | Each was copied from the first | `layout/smallcell.py` draws a two-row cell from a table, and each script holds its table alone; the three GDS are identical to the copies' |
+
+The drawn sampler moves the top-plate injection by about +0.2 to +0.34 mV (up to 0.4 LSB), two
+thirds of it from the top switch's drawn diffusions and the rest from 0.33 fF of top to top_on and
+0.15 fF of top to top_on_b in the routing. The trim unit is already at the MIM.f minimum, so it
+was not made smaller, and the converter's offset follows the extraction.
+
 ## Simulator settings
 
 | What failed | Cause | Fix |
