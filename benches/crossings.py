@@ -119,6 +119,8 @@ def write_config():
     # list the drawn core's blocks too, for the benches that drive them by name on schematics
     library = dict(project["library"])
     for cell in project.get("cell", []):
+        if "schematic" not in cell:
+            continue
         files = cell["schematic"] if isinstance(cell["schematic"], list) else [cell["schematic"]]
         blocks = [pathlib.Path(name).stem for name in files]
         library["cells"] = [name for name in blocks if name != cell["name"]] + library["cells"]

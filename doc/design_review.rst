@@ -440,3 +440,120 @@ The planted fault named in the plan, the core gate enabled by RST_N alone, was f
 the 10 uA row at every corner, because the group gates keep the flops idle in PD (5.04, 4.07
 and 9.02 uA). The row controller_asleep_switching, on the clock's share of that current, catches
 it at every corner.
+
+Review of the clock-gated converter
+-----------------------------------
+
+A reviewer read the changes that gated the controller's clock, the asleep deck, the DC set, the
+configuration, the pending list and the design notes, with a clean-clone CI run on a second
+machine of the same kind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model's offset at ff_hot was -0.30 LSB, from 0.50 fC of top-switch injection measured
+       with a 0.5 ns ideal gate edge, while the transistors' lay within 0.25 LSB of zero, so eight
+       inputs converted one code lower in the model and the agreement read 1 LSB.
+     - Costs margin
+     - ``benches/blocks/model_array.sp`` drives the top switch from the converter's own sequencer
+       (hold through an output inverter, the drawn sampler, array, bank and core) and takes the
+       injection from the top node's charge before the hold edge and after the bank has settled
+       the plates. The dc bench prints the top plate's error at the last decision of every
+       conversion beside the model's (row top_plate_agreement, 0.1 LSB). It is met at tt and
+       ff_hot and missed at ss_cold, where the transistors' error grows by about 0.02 LSB a bit
+       cycle after the first decision and the model's does not; the cause is not found and the
+       row stands on ``signoff/pending`` with its three attempts in ``doc/design_notes.md``.
+     - ``dc`` at every corner (top_plate_agreement and model_agreement).
+   * - E2
+     - dc and dc2 set the controller's outputs to their reset levels for the operating point,
+       convert and overrange did not, and a failed operating point silently becomes a transient
+       one.
+     - Costs robustness
+     - The ``.ic`` lines moved into ``benches/converter.inc``, so every converter deck starts from
+       the same state. With the drawn leaves the operating point of dc and dc2 still falls back
+       to ngspice's transient operating point at ss_cold; their codes are those of the other
+       corners' runs.
+     - Every converter bench; the transient fallback is listed under Noticed in the README.
+   * - E3
+     - The same tree took 19 min 56 s and 94.5 CPU-minutes on one machine and 30 min 19 s and 112
+       CPU-minutes on another, and the drawn leaves add extraction and larger netlists.
+     - Costs CI time
+     - The long-sleep release runs as ``wake_sleep`` beside the wake bench under the project's
+       row wakeup_long_sleep (1.5 us). The configurations run side by side in ``make test``, the
+       core's dropped-via fault stays in a configuration of the core alone, and the converter
+       decks set abstol to 100 pA, which halved the runs at ff_hot. Each run's and each
+       extraction's cost is in the README.
+     - The clean-clone CI run's wall and CPU time in the README.
+   * - E4
+     - ``doc/mismatch.md``'s DC set over mismatch was made with the code-centred set, and
+       ``doc/crossings.md`` before the clock gate.
+     - Costs trust in the documents
+     - Both were run again on the drawn converter.
+     - ``make dc-mismatch`` and ``make crossings``, recorded in ``doc/mismatch.md`` and
+       ``doc/crossings.md``.
+
+Review of the plan for the drawn leaves
+---------------------------------------
+
+A reviewer read the plan's sections on the drawn leaves and the model, the built cells,
+benches, model and core layout script, signoff's manual pages, and the kit's cap_cmim PCell,
+model and extraction rules, and ran one AC sweep of the top node at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The model read unit counts from arran_cdac's instance lines and refused anything else, so
+       an extraction with renumbered devices and coupling capacitors stopped it; the half-bit
+       fault's build rewrote only the netlist; arran_cdac had no port for dummies.
+     - Blocks dc, the model and the faults check
+     - ``model/arran.py`` reads each plate's units and coupling to top, and the plates' and top's
+       loads, from arran_cdac by net, skipping dummies with both plates on avss. arran_cdac has
+       an avss port. ``layout/cdac.py`` takes its unit counts from ``cells/make_cdac.py``, and the
+       half-bit fault's build is ``python3 cells/make_cdac.py && make layout``.
+     - ``tests/test_model.py`` (an extraction with renumbered devices, dummies and coupling
+       capacitors; a unit not on top; a garbled capacitor); the half-bit fault caught by sndr.
+   * - A2
+     - Extraction and larger netlists could break the CI budget, since signoff's manual gives 2 to
+       3 minutes for 256 MIM units and each fault copy that redraws the array extracts it again.
+     - Blocks CI
+     - Timed: ``signoff extract`` takes 1.1 to 1.3 s for the array (1,156 cap_cmim, 78 coupling
+       capacitors) and 0.9 to 1.9 s for each other leaf. The simulations carry the cost.
+     - Each extraction's and run's time in the README.
+   * - A3
+     - At the first decision the top node's capacitance beside the array (90 to 280 fF over its
+       range) makes the model's constant wrong by up to 11 LSB.
+     - Blocks E1 as first written
+     - The comparison is at the last decision, where the top plate is back within about two LSB
+       of VCM.
+     - ``dc`` (top_error_lsb and top_error_agree_lsb).
+   * - A4
+     - No drawing can hold the top plate under 5% of the array, since the core's input pair
+       alone holds about 170 fF.
+     - Costs time
+     - The budget is what the drawing adds to the top plate beside the bit plates (straps to
+       avss, dummies, trunks), against the 55 fF of estimates that it replaces: 52.8 fF. The
+       straps' 217 fF to each unit's own plate scales every weight alike and counts as array.
+     - Row cdac_top_load in ``signoff/drawn.toml``; the model's attenuation in ``dc`` and ``model``.
+   * - A5
+     - A common-centroid array holds about 1.2 fF a unit of plate-to-plate coupling, so the MSB's
+       load and VREF's charge grow.
+     - Costs margin
+     - The budget is 1.5 fF a unit to everything but the top plate. Over the whole array it is
+       0.655 fF a unit, and p9 to p6 meet it (0.32 to 1.37 fF), while p5 to pt do not (1.52 to
+       13.6 fF), because their trunks run some 60 um from the centre to the edge. The MSB settles
+       in 9.9 ns at ss_cold against 15.6 ns, and VREF's charge is in the datasheet.
+     - ``cdac`` in ``signoff/drawn.toml`` (each plate's figure); bank_settle; the VREF sweep.

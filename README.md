@@ -214,15 +214,38 @@ Longer runs are make targets outside CI, with their results recorded in `doc/`:
 | `make logic` | the controller's cocotb bench against the model, alone | |
 | `make flow` | the controller through the stock OpenROAD flow in `build/flow`, with its CDL (part of `make`) | |
 
-## Comparator core layout
+## Layout
 
-The comparator core (bias, preamplifier and latch) is drawn by `layout/comparator.py` from the
-kit's PCells as one cell, `arran_comparator`, 66.5 by 73.9 um (4915 um^2). The preamp and latch
-input pairs are common-centroid with dummies, the preamp loads and bias mirror are matched, and
-the latch is a mirror image about its axis with the twin signal tracks mirrored and shielded.
-`signoff/comparator.toml` signs the core off alone (DRC, LVS, capacitance extraction and its
-decision time at tt, ss_cold and ff_hot), and `signoff/arran.toml` simulates its extracted
-netlist in every bench that reaches it. The noise deck alone keeps the schematics.
-`layout/rules.py` measures LU.b and the spacing beside wide metal on it (`make rules`).
+Every analog leaf is drawn by one short KLayout script under `layout/` from the kit's PCells,
+and every converter bench simulates its capacitance extraction. The shared drawing primitives
+are in `layout/draw.py`, and the three small cells share the two-row drawer in
+`layout/smallcell.py`. `make layout` draws them all into `build/layout/`.
+
+| Leaf | Script | Size, um | Area, um^2 | Extracted devices | Row on the block alone |
+|---|---|---|---|---|---|
+| arran_cdac, 1,024 units of 1.14 x 1.15 um cap_cmim, 132 dummies | `layout/cdac.py` | 100.88 x 118.59 | 11,963 | 1,156 cap_cmim (132 dummies), 78 capacitors | cdac_weight_error, cdac_top_load |
+| arran_comparator, bias, preamplifier and latch | `layout/comparator.py` | 66.50 x 73.91 | 4,915 | 112 MOS, 3 rppd | decision_time (comparator.toml) |
+| arran_switchbank, the 11 bottom-plate switches | `layout/switchbank.py` | 86.52 x 35.55 | 3,076 | 277 MOS | bank_settle |
+| arran_sequencer | `layout/sequencer.py` | 19.80 x 35.45 | 702 | 48 MOS | sequencer_gaps |
+| arran_sampler, VIN gates, top switch, trim unit | `layout/sampler.py` | 52.69 x 11.23 | 592 | 112 MOS, 1 cap_cmim | sampler_spread |
+| arran_clkgate | `layout/clkgate.py` | 11.31 x 14.85 | 168 | 14 MOS | clkgate_delay |
+| arran_pdbuf | `layout/pdbuf.py` | 6.55 x 10.37 | 68 | 6 MOS | pdbuf_delay |
+| arran_outinv, 12 in the macro | `layout/outinv.py` | 3.83 x 8.05 | 31 | 2 MOS | outinv_edge |
+
+The drawn analog leaves come to 21,854 um^2 with the 12 output inverters. The VCM decoupling
+capacitor (about 2 pF of cap_cmim, some 1,420 um^2) is a device of the analog top, not a leaf,
+and is drawn with the macro. The array places bits 9 to 4 common-centroid about both axes, bits 3
+to 0 and the terminating unit at the centre, each trunk under its own column's plates, and every
+unit on a TopMetal1 strap. Its trunks leave the south edge 1 um apart, while the switch bank's
+plate outputs sit 6.78 um apart, so the macro assembly must fan the trunks out to the bank and
+the sampler.
+
+`signoff/comparator.toml` signs the core off alone, with its dropped-via fault, and
+`signoff/drawn.toml` signs off the other leaves (DRC, LVS, extraction and a row on each block
+alone, with the array's planted drawing fault). `layout/rules.py` measures LU.b and the spacing
+beside wide metal on every leaf (`make rules`); the array holds no N+ area, so LU.b does not apply
+there. `make layout-png` draws the pictures below.
 
 ![The drawn comparator core](doc/comparator_layout.png)
+
+![The drawn capacitor array](doc/cdac_layout.png)

@@ -281,6 +281,9 @@ was not made smaller, and the converter's offset follows the extraction.
 | The dc deck's operating point failed at tt (gmin stepping, source stepping and the transient operating point all failed) once the first DC level moved from 20.5 to 20.75 LSB, while it still converged at ss_cold and ff_hot | d_cosim's outputs read 0 until its first step, so the operating point sees hold high with the top switch open, and the top plate has only leakage and the 1e13 ohm shunts to set it | `benches/dc.sp` and `benches/dc2.sp` set hold, strobe_en and the bit lines to the controller's reset levels with `.ic`, which closes the top switch and the VIN gates for the operating point alone. The dc deck's operating point then converged by gmin stepping at tt, ss_cold and ff_hot, with the top plate at VCM (ngspice on the deck that `signoff sim signoff/arran.toml dc --corner tt` wrote, with each corner's header) |
 | Transient aborts with "Timestep too small" and a step of 6.25e-21 s | The step is ngspice's minimum (1e-11 of the 5 ns maximum step) cut by 8 once more, so Newton failed at every step down to the minimum. Both aborts seen here came while the latch regenerated, 0.8 to 2.7 ns after a strobe. At 1.25265 us in the dc deck at ss_cold (extracted core, before rshunt) the input was within 0.2 mV of the trip point, with sp and sn near the metastable point, and gmin=1e-11, rshunt, looser abstol and vntol or a 2 ns step limit each let the run through, while reltol=1e-4 and trapezoidal integration did not. At 15.7508 us in a trial netlist run with trtol=7 the input was 173 mV, and the abort stayed at the same instant with itl4=50, gmin=1e-11, rshunt=1e12, abstol=1e-10 with vntol=1e-5, and a 2 ns step limit | Not found. The trim keeps every decision of the project's own inputs at least a third of a millivolt from the trip point, and trtol=7 is no longer used. No abort was seen with the settings now in use, but inputs that nobody chose can still meet one, so this stays on signoff/pending |
 
+| Whole-converter runs at ff_hot took 693 to 1,064 s on the drawn leaves, about twice those at tt and ss_cold (`signoff run signoff/arran.toml --only spec`, eleven runs at a time on eight cores) | The extracted leaves' single-finger devices leak enough at ff_hot to need many more Newton steps at ngspice's 1 pA abstol (7,039 against 6,134 timepoints in the long-sleep wake deck, and more iterations per point) | abstol=1e-10 in `benches/converter.inc`: the long-sleep wake deck at ff_hot took 109 s against 243 s with the same figures, and dc2 at tt and dc at ss_cold gave the same codes, currents and agreement. The pd deck sets 1 pA again, since it sums nanoampere leakages, and reads 0.175176 uA as before |
+| With the drawn leaves, the operating point of dc and dc2 fails at ss_cold (gmin and source stepping) and falls back to ngspice's transient operating point | Not found. The `.ic` levels now in `benches/converter.inc` still converge at tt and ff_hot | None. Both decks' codes at ss_cold are those of an ideal converter's shifted by the offset, as at the other corners, and the fallback is printed by signoff for dc2 |
+
 The case reported before this work (0.85 V, then -50 mV from the dc deck's first input step, at
 ss_cold) ran to the end on the landed tree, both with ngspice alone and through `signoff sim`,
 so its cause could not be examined. Its decisions are all far from the trip point, so it is not the
@@ -320,4 +323,5 @@ of every CLK edge, so no two sources set the same breakpoint. That change was no
 | The half-bit CDAC fault could not reach the SNDR row | `cells/make_cdac.py` exited 1 unless it wrote 1024 units, so the fault's build step failed, and a crash is no catch | The count check moved from the generator to `test_committed_array_has_binary_unit_counts` in `tests/test_model.py`, which reads the committed netlist, so a wrong count still fails CI. The generator now always writes what it is given |
 | The DNL plot of a noisy record came to 97 kB | A dense antialiased trace | `doc/plots.py` writes 64-colour palette PNGs of 11 to 24 kB |
 | With the DC set a quarter LSB off the code centres, the model and the transistors differed by 1 LSB at ff_hot, at the limit of the agreement row (clean-clone CI run of 2035e2e, dc at ff_hot): the model gave 85, 216, 347, 478, 609, 740, 871 and 1002 where the transistors gave one code more | The model puts the converter's offset at -0.30 LSB at ff_hot (0.50 fC of top-switch injection from the array deck), and the eight inputs a quarter LSB below their code centre cross a code there, while the transistors' offset lies between -0.25 and +0.25 LSB. On the code-centred set the same error was hidden | Not mended. The row is met at 1 LSB. The injection that the array deck measures at ff_hot is about 0.05 LSB or more too large for the whole converter, and its cause was not studied |
+| The top plate's error at the last decision differed from the model's by 0.226 LSB at ss_cold, against 0.1 LSB (row top_plate_agreement; 0.077 at tt, 0.054 at ff_hot, `signoff run signoff/arran.toml --only spec`) | Not found. The transistors' top plate sits 0.20 to 0.23 LSB below the model's at every one of the 16 inputs at ss_cold. At the first decision, where the top plate is near VCM, the two agree within 0.07 LSB, and the difference then grows by about 0.02 LSB a bit cycle | Three attempts, none closing it. First, the injection deck drives the top switch from the converter's own sequencer with the drawn sampler, array, bank and core: at VIN = 0.4 V its top plate after the MSB trial equals that of the whole analog top (the same hold entry through `arran_analog`) within 5 uV at ss_cold. Second, the reading instant and kickback: reading 2, 6, 10 or 15 ns before the last strobe changed nothing, and the analog top held at the MSB trial with ten strobes through the drawn strobe gate, with and without the MSB toggled between them, kept its top plate within 4 uV at reltol=1e-4. Third, the simulator's tolerances: the dc deck at ss_cold gave 0.229 with abstol=1e-10, 0.224 with reltol=3e-4, 0.229 with reltol=1e-4 (both with abstol=1e-10) and 0.228 with reltol=3e-4 at 1 pA, so the difference is no integration error of the converter decks' reltol=1e-3. The row stays on signoff/pending |
 
