@@ -28,8 +28,9 @@ generated:
 check-generated: generated
 	git diff --exit-code -- cells/arran_cdac.spice cells/arran_switchbank.spice benches/dc_input.inc
 
-# convert a few inputs at typical and print each code as it comes
+# convert a few inputs at typical on the drawn leaves' extractions and print each code as it comes
 convert: all
+	$(SIGNOFF) extract signoff/arran.toml
 	$(PYTHON) benches/convert.py
 
 test: check-generated pytest rtl-test rules signoff

@@ -51,8 +51,16 @@ def converter():
     return "\n".join(lines)
 
 
+def netlists():
+    """Each drawn leaf's extraction where make convert wrote one, and the schematics of the rest."""
+    extracted = sorted((ROOT / "build" / "extracted").glob("arran_*.spice"))
+    drawn = {path.stem for path in extracted}
+    return extracted + [path for path in sorted((ROOT / "cells").glob("arran_*.spice"))
+                        if path.stem not in drawn]
+
+
 def deck(levels):
-    cells = sorted((ROOT / "cells").glob("arran_*.spice"))
+    cells = netlists()
     stop = (3.75 + 16 * len(levels) + 1) * 62.5e-9
     return "\n".join([
         "* Arran conversion at typical",
@@ -94,8 +102,10 @@ def main():
     environment = dict(os.environ, PDK="ihp-sg13g2")
 
     # run the converter and print each code as it comes
-    print(f"convert: {len(LEVELS)} inputs at tt, 1.2 V, 27 C, schematic transistors "
-          f"with the controller in d_cosim, about a minute on one core", flush=True)
+    cells = netlists()
+    drawn = sum(1 for path in cells if path.parent.name == "extracted")
+    print(f"convert: {len(LEVELS)} inputs at tt, 1.2 V, 27 C, {drawn} drawn leaves from their "
+          f"extraction, the controller in d_cosim, a few minutes on one core", flush=True)
     codes = []
     with open(FOLDER / "convert.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=FOLDER, env=environment,

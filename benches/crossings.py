@@ -91,7 +91,7 @@ SHOWN = {
     "pdleak": ["iavdd_na", "ivref_na", "ivcm_na", "strobe_max_mv"],
 }
 
-FIGURE = re.compile(r"([A-Za-z_]\w*)=(\S+?)(?:,|$)")
+LOG_FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
 
 
 def write_config():
@@ -191,14 +191,15 @@ def run(bench, deck, schematic, crossing, corner, moves):
     words = command(bench, deck, corner, moves, schematic)
     words += ["--out", str(FOLDER / f"{crossing}.{bench}")]
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+
+    # read the run's own logs, since signoff's summary line shortens a long list of figures
     figures = {}
-    for line in result.stdout.splitlines():
-        if line.startswith(f"{bench} {corner}") and ": " in line:
-            for name, text in FIGURE.findall(line.split(": ", 1)[1]):
-                try:
-                    figures[name] = float(text)
-                except ValueError:
-                    figures[name] = float("nan")
+    for log in sorted((ROOT / FOLDER / f"{crossing}.{bench}" / "spec" / bench).glob("*/*.log")):
+        for name, text in LOG_FIGURE.findall(log.read_text()):
+            try:
+                figures[name] = float(text)
+            except ValueError:
+                figures[name] = float("nan")
     problem = None
     if result.returncode != 0 or not figures:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
@@ -230,6 +231,9 @@ def judge(bench, figures, settings):
 
 
 def main():
+    only = set(sys.argv[1].split(",")) if len(sys.argv) > 1 else None
+    if only:
+        BENCHES[:] = [entry for entry in BENCHES if entry[0] in only]
     corners = write_config()
     validation = subprocess.run(["signoff", "validate", str(CONFIG)], cwd=ROOT,
                                 capture_output=True, text=True)

@@ -18,7 +18,7 @@ def bench_name(resistance):
     return f"vref_{resistance}"
 
 
-def decks(resistance):
+def decks(resistance, folder, power_up=False):
     """The dc deck and its converter with VREF fed through resistance ohm."""
     converter = (ROOT / "benches" / "converter.inc").read_text()
     if converter.count(SOURCE_LINE) != 1:
@@ -28,19 +28,23 @@ def decks(resistance):
     converter = converter.replace(".include controller.inc",
                                   f".include {ROOT / 'benches' / 'controller.inc'}")
     deck = (ROOT / "benches" / "dc.sp").read_text()
-    deck = deck.replace(".include converter.inc", f".include {FOLDER / f'converter_{resistance}.inc'}")
+    deck = deck.replace(".include converter.inc", f".include {folder / f'converter_{resistance}.inc'}")
     deck = deck.replace(".include dc_input.inc", f".include {ROOT / 'benches' / 'dc_input.inc'}")
+    if power_up:
+        deck, count = re.subn(r"^(tran \S+ \S+)$", r"\1 uic", deck, flags=re.M)
+        if count != 1:
+            raise SystemExit("vref_sweep: benches/dc.sp has no single tran line")
     return converter, deck
 
 
-def configuration(resistances):
+def configuration(resistances, folder, power_up=False):
     """The sign-off configuration with one DC bench for each source resistance."""
     project = (ROOT / "signoff" / "arran.toml").read_text()
     benches = []
     for resistance in resistances:
-        converter, deck = decks(resistance)
-        (FOLDER / f"converter_{resistance}.inc").write_text(converter)
-        path = FOLDER / f"dc_{resistance}.sp"
+        converter, deck = decks(resistance, folder, power_up)
+        (folder / f"converter_{resistance}.inc").write_text(converter)
+        path = folder / f"dc_{resistance}.sp"
         path.write_text(deck)
         benches.append(f"""
 [[bench]]
@@ -53,13 +57,14 @@ minutes = 40
 
 
 def read_figures(folder, names):
+    """The named figures of one run, or None where the run printed them not all."""
     logs = [folder / "run.log", folder / "post.log"]
     text = "".join(log.read_text() for log in logs if log.exists())
     found = dict(VALUE.findall(text))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SystemExit(f"vref_sweep: {folder} has no {', '.join(missing)}")
-    return [float(found[name]) for name in names]
+    try:
+        return [float(found[name]) for name in names]
+    except (KeyError, ValueError):
+        return None
 
 
 def main():
@@ -67,15 +72,19 @@ def main():
     parser.add_argument("--ohms", default="300,1000,3000,10000")
     parser.add_argument("--corners", default="tt,ss_cold")
     parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--power-up", action="store_true",
+                        help="start from power-up, for a corner whose operating point fails")
+    parser.add_argument("--folder", default=str(FOLDER))
     options = parser.parse_args()
     resistances = [int(value) for value in options.ohms.split(",")]
     corners = options.corners.split(",")
 
     # write the decks and the configuration, then run every resistance at every corner
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    config = FOLDER / "vref.toml"
-    config.write_text(configuration(resistances))
-    out = FOLDER / "run"
+    folder = pathlib.Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "vref.toml"
+    config.write_text(configuration(resistances, folder, options.power_up))
+    out = folder / "run"
     print(f"vref_sweep: {len(resistances)} source resistances at {', '.join(corners)} "
           f"on {options.cores} cores", flush=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)),
@@ -85,17 +94,23 @@ def main():
     status = subprocess.run(command, cwd=ROOT).returncode
     if status != 0:
         print(f"vref_sweep: signoff sim ended with status {status}", file=sys.stderr)
-        return 1
 
-    # tabulate each run
+    # tabulate each run, failures too
     print("| Corner | VREF source, ohm | Code error, LSB | Offset, LSB | Gain error, % | VREF current, uA |")
     print("|---|---|---|---|---|---|")
+    failed = 0
     for corner in corners:
         for resistance in resistances:
-            folder = out / "spec" / bench_name(resistance) / corner
-            error, offset, gain, current = read_figures(folder, FIGURES)
+            run = out / "spec" / bench_name(resistance) / corner
+            figures = read_figures(run, FIGURES)
+            if figures is None:
+                failed += 1
+                print(f"| {corner} | {resistance} | no figures, see {run.relative_to(ROOT)}/run.log | | | |")
+                continue
+            error, offset, gain, current = figures
             print(f"| {corner} | {resistance} | {error:.4f} | {offset:.3f} | {gain:.3f} | {current:.3f} |")
-    return 0
+    print(f"vref_sweep: {failed} of {len(corners) * len(resistances)} runs gave no figures")
+    return 1 if failed or status else 0
 
 
 if __name__ == "__main__":
