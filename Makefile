@@ -123,7 +123,7 @@ $(PLOTS_VENV)/installed:
 
 .PHONY: plots
 plots: all $(PLOTS_VENV)/installed
-	$(SIGNOFF) sim signoff/arran.toml wake --corner tt --out build/plots/wake
+	$(SIGNOFF) sim signoff/arran.toml wake_sleep --corner tt --out build/plots/wake
 	$(SIGNOFF) sim signoff/arran.toml model --corner tt --out build/plots/model
 	$(PLOTS_VENV)/bin/python doc/plots.py --wake build/plots/wake --model build/plots/model
 

@@ -480,7 +480,8 @@ machine of the same kind.
        the same state. With the drawn leaves the operating point of dc and dc2 still falls back
        to ngspice's transient operating point at ss_cold; their codes are those of the other
        corners' runs.
-     - Every converter bench; the transient fallback is listed under Noticed in the README.
+     - Every converter bench; the transient fallback at ss_cold is in ``doc/design_notes.md``,
+       section Simulator settings.
    * - E3
      - The same tree took 19 min 56 s and 94.5 CPU-minutes on one machine and 30 min 19 s and 112
        CPU-minutes on another, and the drawn leaves add extraction and larger netlists.

@@ -100,7 +100,7 @@ def bus_codes(record, supply):
 
 
 def plot_wake(out, target):
-    folder = run_folder(out, "wake")
+    folder = run_folder(out, "wake_sleep")
     supply = corner_setting("dvdd")
     vref = corner_setting("vref")
     progress(f"reading {folder / 'wake.txt'}")
@@ -157,8 +157,8 @@ def plot_wake(out, target):
                      textcoords="offset points", fontsize=7, va="center",
                      arrowprops={"arrowstyle": "->", "linewidth": 0.6})
 
-    figure.suptitle(f"Wake-up from a long sleep in PD, schematic blocks and extracted core\n"
-                    f"{run_command('wake')}", fontsize=9)
+    figure.suptitle(f"Wake-up from a long sleep in PD, drawn and extracted leaves\n"
+                    f"{run_command('wake_sleep')}", fontsize=9)
     figure.tight_layout(rect=(0, 0, 1, 0.96), h_pad=0.3)
     save(figure, target / "wake_up.png", "wake")
 

@@ -17,7 +17,7 @@ has a gate of its own that opens only in the cycles where the group changes.
 ```
   VIN --1k--> arran_sampler --+--> arran_cdac (2^k units + C_T) --top--+--> arran_comparator --cmp-->+
                                |                                        |    (bias, preamp, latch)    |
-  VREF --> arran_bitswitch x11 +                     VCM --top switch---+          ^ strobe           |
+  VREF --> arran_switchbank    +                     VCM --top switch---+          ^ strobe           |
               ^ en, bits                                                           |                  |
   hold --> arran_sequencer (top switch, VIN gates, bit switches in order)   arran_clkgate <-- CLK     |
   PD  ---> arran_pdbuf --> pd_a, pd_b (bias, preamp, latch, strobe, switches off)                     |
@@ -28,47 +28,94 @@ has a gate of its own that opens only in the cycles where the group changes.
 
 ## Results
 
-The figures below were made by the clean-clone CI run of commit 2035e2e, `make test` (which runs
-`signoff run signoff/comparator.toml` and `signoff run signoff/arran.toml`), at the corners named,
-with the controller's RTL in d_cosim. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
-passives wcs) and ff_hot (ff, 1.32 V, 100 C, passives bcs). AVDD and DVDD are one supply on
-separate pins. The comparator core (bias, preamp and latch) is simulated from its extracted layout
-(capacitance only) in every bench that reaches it, and the other blocks from their schematics with
-estimated wire loads. The noise deck alone uses the core's schematics. The model takes its
-parameters from block decks that it runs at the same corner. The controller's own figures come
-from its routed netlist: at gate level in Icarus for its power converting, and on the kit's cell
-transistors for its current asleep. The datasheet, `doc/datasheet.md`, gives the same figures as a
-user guide.
+The figures below were made by the clean-clone CI run of commit 9a2b217, `make test` (which runs
+`signoff run` on `signoff/comparator.toml`, `signoff/drawn.toml` and `signoff/arran.toml` side by
+side), at the corners named, with the controller's RTL in d_cosim. The corners are tt (1.2 V,
+27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 100 C, passives bcs). AVDD
+and DVDD are one supply on separate pins. Every analog leaf is drawn, and every bench that reaches
+a leaf simulates its capacitance extraction, with estimated wire loads left only on the nets that
+run between the leaves until the macro is assembled. The model takes its parameters from block
+decks on the same extractions at the same corner. The controller's own figures come from its
+routed netlist: at gate level in Icarus for its power converting, and on the kit's cell
+transistors for its current asleep. The datasheet, `doc/datasheet.md`, gives the same figures as
+a user guide.
 
 The 16 DC inputs and the wake-up inputs sit a quarter LSB off their code centres, alternately above
 and below, so an ideal converter reads 0.4667 LSB of code error on them and any error of a quarter
 LSB moves a code.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Blocks | Status |
 |---|---|---|---|---|---|---|---|
-| Code error after an endpoint fit, 16 DC inputs, 1 MS/s | 1 LSB | 0.4667 | 0.4667 | 0.4667 | dc | schematic blocks, extracted core | met |
-| Wake-up, PD release to the first code within 1 LSB of the reference, worst of six releases, one from a long sleep | 1.5 us | 1.17 | 1.17 | 1.17 | wake | schematic blocks, extracted core | met |
+| Code error after an endpoint fit, 16 DC inputs, 1 MS/s | 1 LSB | 0.7333 | 0.4667 | 0.4667 | dc | drawn and extracted | met |
+| Wake-up, PD release to the first code within 1 LSB of the reference, worst of five releases after 1 us asleep | 1.5 us | 1.17 | 1.17 | 1.17 | wake | drawn and extracted | met |
+| Wake-up from the state a long sleep leaves (the project's own) | 1.5 us | 1.14 | 1.14 | 1.14 | wake_sleep | drawn and extracted | met |
 | Bias start-up to 2%, worse of PD release and a 1 us supply ramp | 500 ns | 71 | 216 | 42 | bias | extracted core | met |
-| Power-down current, AVDD + VREF + VCM | 0.5 uA | | | 0.182 | pd | schematic blocks, extracted core | met |
-| Active AVDD current at 1 MS/s | 300 uA | 63.5 | | | dc | schematic blocks, extracted core | met |
+| Power-down current, AVDD + VREF + VCM | 0.5 uA | | | 0.175 | pd | drawn and extracted | met |
+| Active AVDD current at 1 MS/s | 300 uA | 64.5 | | | dc | drawn and extracted | met |
 | Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples | 12 mV | 8.47 | 9.89 | 7.99 | offset | extracted core | met |
-| SNDR at -1 dBFS near 48 kHz (dB) | 54 dB min | 57.5 | 57.6 | 56.9 | model | model, parameters from the extracted core and schematic blocks | met |
-| Model against transistors on the DC set, from the same run as the code error | 1 LSB | 0 | 0 | 1 | dc | model against schematic blocks and extracted core | met |
+| SNDR at -1 dBFS near 48 kHz (dB) | 54 dB min | 57.6 | 57.6 | 56.9 | model | model, parameters from the drawn and extracted leaves | met |
+| Model against transistors on the DC set, from the same run as the code error | 1 LSB | 1 | 1 | 0 | dc | model against the drawn and extracted leaves | met |
+| Top plate's error at the last decision, transistors against the model (the project's own) | 0.1 LSB | 0.0738 | 0.2288 | 0.0728 | dc | model against the drawn and extracted leaves | pending at ss_cold |
 | Controller bench against the model (68,842 checks) | 0 failures | 0 | | | logic | RTL in Icarus, cocotb | met |
 | Unknown controller outputs after reset (Icarus) | 0 | 0 | | | reset | RTL | met |
 | Controller route violations | 0 | 0 | | | flow | routed controller | met |
 | Controller setup and hold slack, worst of slow and fast, 5% derate | 0 ns min | 1.190, 0.058 | | | flow | routed controller | met |
-| Code error at 2 MS/s (stretch) | 1 LSB | 0.4667 | 0.4667 | 0.4667 | dc2 | schematic blocks, extracted core | met |
+| Code error at 2 MS/s (stretch) | 1 LSB | 0.6667 | 0.7333 | 0.4667 | dc2 | drawn and extracted | met |
 | Comparator input noise, an estimate from .noise (stretch) | 0.3 mV rms | 0.180 | 0.177 | 0.220 | noise | schematic core | met |
 | Preamp output common mode at ff, 100 C, 1.08 V (the project's own) | 0.6 V min | | | 0.625 | noise | schematic core | met |
 | Controller codes differing between gate level and RTL, 8 conversions at 1 MS/s and 8 at 2 MS/s (the project's own) | 0 | 0 | | | flow | routed controller in Icarus | met |
 | Controller DVDD power converting at 1 MS/s, OpenROAD's typical Liberty estimate (the project's own) | 40 uW | 25.82 | | | flow | routed controller, gate-level workload | met |
-| Controller DVDD asleep, CLK running at 16 MHz, code 0 (the project's own) | 10 uA | 0.403 | 0.246 | 3.317 | asleep | routed controller on cell transistors | met |
+| Controller DVDD asleep, CLK running at 16 MHz, code 0 (the project's own) | 10 uA | 0.403 | 0.248 | 3.317 | asleep | routed controller on cell transistors | met |
 | Share of that current drawn by the running CLK (the project's own) | 1 uA | 0.368 | 0.243 | 0.616 | asleep | routed controller on cell transistors | met |
 
-The model's offset at ff_hot is -0.30 LSB, against between -0.25 and +0.25 LSB for the
-transistors, so at ff_hot eight inputs that sit a quarter LSB below their code centre convert one
-code lower in the model. The agreement row reads 1 LSB there, at its limit.
+`signoff sim` reads a row as "met" once every leaf in its bench is drawn. Two benches still read
+on the schematic: the noise deck, which includes the bias, preamplifier and latch schematics
+itself because .noise needs the latch evaluated alone and the flat extraction has no such
+subcircuit, and the asleep deck, whose controller is the kit's standard-cell transistors with no
+layout extracted (signoff names them "simulated from the SPICE netlist").
+
+The top-plate agreement misses its 0.1 LSB at ss_cold. There the transistors' top plate sits 0.20
+to 0.23 LSB below the model's at every DC input, while the two agree within 0.07 LSB at the first
+decision, so the difference grows during the conversion. Three attempts to find it are in
+`doc/design_notes.md`, section Model and datasheet, and the row is on `signoff/pending`. The
+agreement of the codes is met at every corner, at its limit of 1 LSB at tt and ss_cold.
+
+The drawn leaves' own rows, in `signoff/drawn.toml` and `signoff/comparator.toml` (each on its
+block alone, every other leaf in its bench drawn too):
+
+| Row | Cell | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Largest bit weight error after a gain fit | arran_cdac | 0.1 LSB | 0.0441 | 0.0407 | 0.0481 |
+| Top plate's capacitance to avss and substrate, against the 55 fF of estimates it replaces | arran_cdac | 55 fF | 52.80 | 52.80 | 52.80 |
+| Spread of (1 kohm + R_TG) x C over 0 to VREF | arran_sampler | 2 ns | 0.158 | 1.781 | 0.040 |
+| MSB plate within 1/4 LSB in half a cycle at 32 MHz | arran_switchbank | 15.6 ns | 6.98 | 10.12 | 4.82 |
+| Smallest non-overlap gap | arran_sequencer | 0 ns min | 0.687 | 1.255 | 0.427 |
+| PD to pd_a and pd_b | arran_pdbuf | 10 ns | 0.93 | 1.42 | 0.69 |
+| CLK to strobe | arran_clkgate | 2 ns | 0.411 | 0.593 | 0.309 |
+| Output inverter edge into its heaviest load | arran_outinv | 1 ns | 0.242 | 0.312 | 0.207 |
+| Latch decision at 0.2 mV past the trip point | arran_comparator | 10 ns | 2.48 | 5.19 | 1.68 |
+
+Each has zero DRC errors and an LVS match, and each configuration's planted fault is caught: the
+dropped latch via by LVS, and the array's top-plate spine drawn 0.3 um from the avss bar by the
+weight error (0.106 to 0.126 LSB).
+
+### How the figures moved from the schematic leaves
+
+The previous CI run (commit 2035e2e) simulated the array, sampler, switches, sequencer and small
+cells as schematics with estimated wire loads, and the core extracted. Against it:
+
+- The code error at tt went from 0.4667 to 0.7333 LSB, and at 2 MS/s from 0.4667 to 0.6667 (tt)
+  and 0.7333 (ss_cold). The drawn top switch's diffusions and routing move the top-plate
+  injection by +0.2 to +0.34 mV, and the trim unit, at the kit's minimum MIM area, was not
+  shrunk, so the transfer shifts and more inputs cross a code. The endpoint offset at ss_cold is
+  +0.76 LSB against -0.26 LSB for an ideal converter.
+- The model's agreement moved from 0, 0 and 1 LSB to 1, 1 and 0 LSB.
+- VREF's current converting rose from 1.44, 1.54 and 1.34 uA to 1.95, 2.06 and 1.85 uA, because
+  the drawn plates' coupling adds to the charge that the bit switches move.
+- The power-down current at ff_hot went from 0.182 to 0.175 uA, and the active AVDD current at tt
+  from 63.5 to 64.5 uA.
+- Wake-up, bias start-up, offset, noise and the controller's figures are unchanged. SNDR moved
+  by less than 0.1 dB.
 
 ### Supply currents
 
@@ -77,37 +124,37 @@ A negative current flows out of the pin.
 
 | Supply | State | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| AVDD | converting at 1 MS/s, uA | 63.45 | 43.73 | 97.03 | dc |
-| VREF | converting at 1 MS/s, uA | 1.440 | 1.544 | 1.344 | dc |
-| VCM | converting at 1 MS/s, uA | -0.105 | -0.119 | -0.093 | dc |
-| DVDD, output inverters | converting at 1 MS/s, uA | 0.094 | 0.073 | 0.239 | dc |
+| AVDD | converting at 1 MS/s, uA | 64.49 | 44.69 | 98.12 | dc |
+| VREF | converting at 1 MS/s, uA | 1.950 | 2.061 | 1.846 | dc |
+| VCM | converting at 1 MS/s, uA | -0.119 | -0.131 | -0.106 | dc |
+| DVDD, output inverters | converting at 1 MS/s, uA | 0.219 | 0.189 | 0.363 | dc |
 | DVDD, controller | converting at 1 MS/s, uA | 21.5 | 18.9 | 24.6 | flow (typical, slow and fast Liberty views) |
-| AVDD | asleep, nA | 6.28 | 4.31 | 181.7 | pd |
-| VREF | asleep, nA | -0.002 | 0.001 | -0.18 | pd |
-| VCM | asleep, nA | -0.33 | -0.28 | -0.02 | pd |
-| DVDD, output inverters | asleep, uA | 0.0006 | 0.00002 | 0.086 | pd |
-| DVDD, controller | asleep, CLK running, uA | 0.403 | 0.246 | 3.317 | asleep |
-| All supplies | asleep, uA | 0.410 | 0.251 | 3.585 | pd and asleep |
+| AVDD | asleep, nA | | | 175.1 | pd |
+| VREF | asleep, nA | | | -0.035 | pd |
+| VCM | asleep, nA | | | 0.003 | pd |
+| AVDD + VREF + VCM | asleep, uA | | 0.0038 | 0.175 | pd; ss_cold from `make crossings` |
+| DVDD, output inverters | asleep, uA | | | 0.086 | pd |
+| DVDD, controller | asleep, CLK running, uA | 0.403 | 0.248 | 3.317 | asleep |
+| All supplies | asleep, uA | | | 3.578 | pd and asleep |
 
 The controller's DVDD converting is OpenROAD's Liberty estimate on the routed netlist with the
 flow's parasitics, from a gate-level workload of 8 conversions at 16 MHz: 25.82 uW with the
 typical view (1.2 V, 25 C), 20.45 uW with the slow view (1.08 V, 125 C) and 32.51 uW with the fast
 view (1.32 V, -40 C), each divided by its view's supply. The slow and fast views stand in for
 ss_cold and ff_hot and are not those corners. The fast view leaks as at -40 C, so at ff_hot add up
-to the 2.70 uA that the controller leaks there with its clock stopped (asleep bench, settled
-current). At 2 MS/s the typical estimate is 51.60 uW. The pd figures at tt and ss_cold come from
-`signoff sim signoff/arran.toml pd --corner CORNER`, run once outside CI on the same tree, since the
-pd row judges ff_hot alone. The whole macro asleep at ff_hot is signoff's figure macro_asleep_ua
-(pd_current, the output inverters' DVDD and the controller asleep). It is above the 0.5 uA that the
-specification sets for AVDD, VREF and VCM, because the controller's DVDD stays live in PD and its
-cells leak 2.7 uA at ff_hot. No row bounds it until the controller's supply is switched. At tt and
-ss_cold the whole macro asleep is 0.410 and 0.251 uA, nearly all of it the controller.
+to the 2.70 uA that the controller leaks there with its clock stopped. The pd row judges ff_hot
+alone, so the CI run has no power-down figure at tt, and the ss_cold figure is the crossings' run
+of the pd bench at the locked ss_cold corner. The whole macro asleep at ff_hot is signoff's figure
+macro_asleep_ua (pd_current, the output inverters' DVDD and the controller asleep). It is above
+the 0.5 uA that the specification sets for AVDD, VREF and VCM, because the controller's DVDD stays
+live in PD and its cells leak 2.7 uA at ff_hot. No row bounds it until the controller's supply is
+switched.
 
 The Walden figure of merit, P / (2^ENOB x 1 MS/s), over all supplies (AVDD, VREF, VCM and DVDD
 with the controller), with ENOB from the model's SNDR at -1 dBFS and the currents above, is
-168 fJ/step at tt (103.3 uW, ENOB 9.27), 111 fJ/step at ss_cold (69.1 uW, ENOB 9.28) and
-284 fJ/step at ff_hot (162.0 uW, ENOB 9.16, or 290 fJ/step with the controller's leakage at
-100 C). The controller is 25%, 30% and 20% of that power.
+170 fJ/step at tt (105.0 uW, ENOB 9.27), 114 fJ/step at ss_cold (70.5 uW, ENOB 9.28) and
+286 fJ/step at ff_hot (163.9 uW, ENOB 9.17, or 292 fJ/step with the controller's leakage at
+100 C). The controller is 25%, 29% and 20% of that power.
 
 ### Other figures
 
@@ -115,62 +162,70 @@ Figures that no row bounds, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Offset (untrimmed), LSB, and gain error (untrimmed), %, of the endpoint line | -0.2606, 0.0509 | -0.2606, 0.0509 | -0.2606, 0.0509 | dc |
+| Offset (untrimmed), LSB, and gain error (untrimmed), %, of the endpoint line | -0.2606, 0.0509 | 0.7606, -0.0509 | -0.2606, 0.0509 | dc |
 | The same of an ideal converter on the DC set | -0.2606, 0.0509 | | | `tests/test_dcset.py` |
+| Largest top-plate error at the last decision, LSB | 0.393 | 0.629 | 0.226 | dc |
 | Core current (bias and preamp, strobe low), uA | 60.3 | 40.9 | 93.2 | bias |
-| Bias node within 2% after PD release (in the converter), ns, worst release | 72.5 | 167.5 | 47.5 | wake |
-| Long-sleep state at the first release: top plate, MSB and LSB plates, V | 0.407, 0.359, 0.031 | 0.141, 0.712, 0.197 | 1.032, 0.176, 0.032 | wake |
-| Largest difference from the wake-up reference code, LSB | 0 | 0 | 0 | wake |
+| Bias node within 2% after PD release (in the converter), ns, worst release | 72.5 | 172.5 | 47.5 | wake, wake_sleep |
+| Long-sleep state at the release: top plate, MSB and LSB plates, V | 0.421, 0.263, 0.029 | 0.142, 0.685, 0.141 | 1.035, 0.171, 0.032 | wake_sleep |
+| Largest difference from the wake-up reference code, LSB | 0 | 0 | 0 | wake, wake_sleep |
 | Preamp gain | 6.28 | 5.77 | 6.03 | noise |
 | Noise of the preamp and of the latch, mV rms (schematic estimate) | 0.170, 0.061 | 0.169, 0.055 | 0.196, 0.099 | noise |
-| Model SFDR, dBc, and ENOB, bits | 68.9, 9.27 | 69.0, 9.28 | 69.0, 9.16 | model |
-| Model largest DNL and INL, LSB | 0.65, 0.48 | 0.65, 0.48 | 0.65, 0.48 | model |
+| Model SFDR, dBc, and ENOB, bits | 70.1, 9.27 | 70.3, 9.28 | 70.3, 9.17 | model |
+| Model largest DNL and INL, LSB | 0.70, 0.48 | 0.70, 0.48 | 0.71, 0.49 | model |
 | Controller cells (without fill) and cell area, um^2 | 180, 3,467 | | | flow |
 
-`signoff run signoff/comparator.toml` ends SIGNOFF PASS (DRC clean, LVS match, the decision time
-at 0.2 mV past the trip point 2.5, 5.2 and 1.7 ns at tt, ss_cold and ff_hot against 10 ns, and the
-dropped latch via caught by LVS). `signoff run signoff/arran.toml` ends SIGNOFF PASS: every row of
-the specification and of the project's own is met at every corner it names, and the four planted
-faults of that configuration are caught: the start-up gate by bias_startup, the half-bit CDAC by
-sndr, the kept trial bit by logic_bench, and the clock gate enabled by RST_N alone by
-controller_asleep_switching, at every corner. `signoff/pending` holds three open items of the
-project's own: the run time of the wake bench, the simulator's time-step aborts, and the VREF
-source requirement, which comes with the drawn array.
+`signoff run signoff/comparator.toml` and `signoff run signoff/drawn.toml` end SIGNOFF PASS.
+`signoff run signoff/arran.toml` ends SIGNOFF OPEN: every row of the specification and of the
+project's own is met at every corner it names except top_plate_agreement at ss_cold, which is on
+`signoff/pending`, and the four planted faults of that configuration are caught: the start-up
+gate by bias_startup, the half-bit CDAC (which now redraws the array) by sndr, the kept trial bit
+by logic_bench, and the clock gate enabled by RST_N alone by controller_asleep_switching, at every
+corner. `signoff/pending` also holds four open items of the project's own: the run time of the
+whole-converter benches and of CI, the simulator's time-step aborts, and the array's plate load
+for the small bits.
 
 ### Run times
 
 From the same CI run, on this 8-core machine with every run sharing it, each run's wall time:
 
-| Bench | Wall time under the full run |
+| Run | Wall time under the full run |
 |---|---|
-| dc (transistors and the model's block decks) | 374 to 381 s |
-| dc2 | 352 to 379 s |
-| wake | 466 to 473 s |
-| pd (ff_hot) | 45 s |
-| asleep | 34 to 44 s |
-| offset, one sample | 11 to 12 s |
-| model | 17 to 22 s |
-| bias | 18 to 22 s |
+| dc (transistors and the model's block decks) | 567 to 602 s |
+| dc2 | 420 to 436 s |
+| wake (five releases) | 591 to 622 s |
+| wake_sleep (one release from a long sleep) | 88 to 94 s |
+| pd (ff_hot) | 224 s |
+| asleep | 35 to 40 s |
+| offset, one sample | 11 to 36 s, 12.5 s on average |
+| model | 53 to 58 s |
+| bias | 48 to 61 s |
 | noise | 2 s |
-| flow (reading the routed controller, gate-level runs and power) | 2 s |
-| logic | 2 s |
+| flow, logic, reset | 0 to 2 s each |
+| `signoff run signoff/drawn.toml`: DRC, LVS and extraction of 8 cells, then its rows | 22 s, 4 s and 3 s, then 211 s |
+| `signoff run signoff/comparator.toml`: DRC, LVS, extraction, its row and its fault | 23 s, 2 s, 2 s, 121 s, 56 s |
+| The faults of `signoff/arran.toml` | 162 s |
 
-The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 19 min 56 s of wall time
-and 94.5 CPU-minutes (5,669 s of user and system time), within the 20-minute aim and the 120
-CPU-minute aim. The run before it, of the same benches at commit c752d8c, took 18 min 20 s and
-90.9 CPU-minutes and failed only because the two asleep rows did not say that their deck has no
-AVDD. The last CI run before this change took 149 CPU-minutes. The agree bench, whose transistor
-run repeated the dc bench's, is gone (about 27 CPU-minutes), and `make` now builds the routed
-controller once (55 to 70 s of wall time on two cores) instead of the flow bench. The new parts
-cost little: the asleep bench 34 to 44 s a corner, the gate-level runs and power about 1 s, and
-the clock-gate fault a flow rerun and three asleep runs, 176 s for the whole faults check. The
-wake bench is the one whole-converter run over the 420 s budget, at 466 to 473 s, which is listed
-in `signoff/pending`.
+Extraction costs little: `signoff extract` takes 1.1 to 1.3 s for the array (1,156 cap_cmim and
+78 capacitors) and 0.9 to 1.9 s for each other leaf, so the drawn leaves cost their simulations.
+The converter netlist grew from about 490 schematic MOS to 593 extracted ones, with about 2,350
+coupling capacitors.
+
+The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 26 min 53 s of wall time
+and 132.3 CPU-minutes (7,935 s of user and system time). That is over the 25-minute and
+120 CPU-minute aims and within the 150 CPU-minute limit. Its first 10 minutes shared the machine
+with the last runs of the DC mismatch and VREF sweeps and two short array decks, outside CI. The
+previous CI run (schematic leaves) took 19 min 56 s and 94.5 CPU-minutes. The whole-converter runs
+now take 420 to 622 s, over the 420 s budget a run, and stay on `signoff/pending`
+(converter_run_time) with the three attempts made here: abstol at 100 pA, which halved the runs at
+ff_hot (the long-sleep deck from 243 to 109 s), the long-sleep release in a run of its own, and
+one shared pair of input inverters for the eleven bit switches (330 to 270 MOS).
 
 The inputs beyond the range (`benches/overrange.sp`, VREF + 50 mV and then -50 mV) are a bench of
-the project's own with no row, so `signoff run` does not run it. With `signoff sim
-signoff/arran.toml overrange --corner CORNER` it gave code 1023 above VREF and code 0 below
-ground at tt, ss_cold and ff_hot before the controller's clock was gated, and again at tt after.
+the project's own with no row, so `signoff run` does not run it. It was not run on the drawn
+converter; with `signoff sim signoff/arran.toml overrange --corner CORNER` it gave code 1023 above
+VREF and code 0 below ground at tt, ss_cold and ff_hot on the schematic leaves before the
+controller's clock was gated, and again at tt after.
 
 ## Building and testing
 
@@ -180,22 +235,24 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG1
 `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The tests and the controller bench run
 in a Python environment that `make venv` makes in `build/venv` from PyPI (pytest and cocotb
 2.1.0). `signoff` is not
-part of this repository but the project needs it: `make test` ends by running it on both
-configurations, and only its last line, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
+part of this repository but the project needs it: `make test` ends by running it on the three
+configurations side by side, and only the last line of each, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 ```
 make venv     # the Python environment for the tests, once
-make          # builds everything from source: the CDAC netlist, the DC stimulus, the d_cosim library, the core's GDS, the routed controller
-make convert  # converts five inputs at tt on transistors and prints each code as it comes (about a minute)
-make test     # pytest, the controller's Icarus tests, the layout rules, then signoff run on both configurations
+make          # builds everything from source: the CDAC and switch-bank netlists, the DC stimulus, the d_cosim library, every drawn leaf's GDS, the routed controller
+make convert  # converts five inputs at tt on transistors and prints each code as it comes (a few minutes)
+make test     # pytest, the controller's Icarus tests, the layout rules, then signoff run on the three configurations
 ```
 
-`make convert` runs the schematic netlists with the kit's typical models in `build/convert/`:
+`make convert` extracts the drawn leaves (`signoff extract signoff/arran.toml`) and runs them with
+the kit's typical models in `build/convert/`. Its inputs sit on code transitions, so each code is
+one of the two beside its ideal value:
 
 ```
-VIN 0.100 V: code  127 (ideal  127.5)
-VIN 0.250 V: code  319 (ideal  319.5)
+VIN 0.100 V: code  128 (ideal  127.5)
+VIN 0.250 V: code  320 (ideal  319.5)
 ```
 
 `.ci/run` installs the packages that are missing, runs `make` and `make test`, and prints
@@ -209,8 +266,9 @@ Longer runs are make targets outside CI, with their results recorded in `doc/`:
 | `make offset-200` | the offset bench over 200 fixed-seed samples at tt | `doc/mismatch.md` |
 | `make offset-slow-hot` | the offset bench over 30 fixed-seed samples at ss, 1.08 V and 100 C | `doc/mismatch.md` |
 | `make dc-mismatch` | the whole converter's DC set over 8 samples at tt and ss_cold | `doc/mismatch.md` |
-| `make layout-png` | the picture of the drawn core in `doc/comparator_layout.png` | |
-| `make plots` | the wake bench and the model at tt, and the datasheet's plots (matplotlib from PyPI in `build/plots-venv`) | `doc/datasheet.md` |
+| `make vref-sweep` | the DC set at tt and ss_cold with VREF fed through 300 ohm to 10 kohm | `doc/datasheet.md`, section VREF source |
+| `make layout-png` | the pictures of the drawn core and array in `doc/comparator_layout.png` and `doc/cdac_layout.png` | |
+| `make plots` | the long-sleep wake bench and the model at tt, and the datasheet's plots (matplotlib from PyPI in `build/plots-venv`) | `doc/datasheet.md` |
 | `make logic` | the controller's cocotb bench against the model, alone | |
 | `make flow` | the controller through the stock OpenROAD flow in `build/flow`, with its CDL (part of `make`) | |
 

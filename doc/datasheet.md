@@ -3,7 +3,7 @@
 Arran is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG13G2. You use it to
 sample on-die supply and sensor voltages between telemetry bursts, so it is built to sleep. When
 you release PD it returns its first valid code within 1.17 us (limit 1.5 us), and while PD is
-asserted it draws 0.182 uA from AVDD, VREF and VCM together at ff, 100 C and 1.32 V. PD also stops
+asserted it draws 0.175 uA from AVDD, VREF and VCM together at ff, 100 C and 1.32 V. PD also stops
 the controller's clock inside the macro, so you may leave CLK running. The controller then draws
 0.40 uA from DVDD at tt and 3.32 uA at ff, 100 C and 1.32 V, where its cells' leakage sets the
 figure.
@@ -14,7 +14,7 @@ VCM. The bit switches then throw each bottom plate to ground or VREF, and the co
 top plate against VCM, MSB first. Full scale is VREF (0.8 V), so 1 LSB is 781 uV. Arran has no
 trim, so its offset and gain error are reported, not bounded.
 
-Every figure below names the run that made it. Most come from the clean-clone CI run (commit 2035e2e), which runs
+Every figure below names the run that made it. Most come from the clean-clone CI run (commit 9a2b217), which runs
 `signoff run signoff/arran.toml` at the three corners of the specification:
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors |
@@ -23,9 +23,9 @@ Every figure below names the run that made it. Most come from the clean-clone CI
 | ss_cold | slow | 1.08 V | 0 C | worst case (wcs) |
 | ff_hot | fast | 1.32 V | 100 C | best case (bcs) |
 
-In every whole-converter bench the comparator core (bias, preamplifier and latch) is simulated
-from its extracted layout (capacitance only), the other blocks from their schematics with
-estimated wire loads, and the controller's RTL runs in d_cosim. The controller's own power comes
+Every analog leaf is drawn, and every whole-converter bench simulates each leaf from its
+extracted layout (capacitance only), with estimated wire loads only on the nets that run between
+the leaves until the macro is assembled. The controller's RTL runs in d_cosim. The controller's own power comes
 from its routed netlist, at gate level for converting and on the kit's cell transistors asleep.
 
 ## Pins
@@ -104,23 +104,24 @@ stands between PD release and the first conversion.
 | Hold and ten bit decisions | 11 | 687.5 ns |
 | PD release to the first DRDY | 18 to 19 | 1.125 to 1.19 us |
 
-The wake bench releases PD six times, in both CLK phases, at mid-scale, at 25% and 75% of VREF and
-16 LSB either side of mid-scale, each input a quarter LSB off its code centre, and takes the time
-to the end of the first conversion that is within 1 LSB of a reference code converted 2 us or
-more after release. The first release follows a power-down that starts at time zero, so it
-starts from the leakage equilibrium of the floating plates that a long sleep leaves (at ff_hot the
-top plate at 1.03 V and the plates at 0.03 to 0.18 V). The worst release gives 1.17 us at tt,
-ss_cold and ff_hot, and the release from the long sleep 1.14 us (CI run, wake bench). That is the
-first conversion's DRDY, so the first code after every release was within 1 LSB of its
-reference. The bias node is within 2% of its final value 72.5, 167.5 and 47.5 ns after release at
-tt, ss_cold and ff_hot, in the same runs, the longest after the long sleep.
+The wake bench releases PD five times after 1 us asleep, in both CLK phases, at mid-scale, at 25%
+and 75% of VREF and 16 LSB either side of mid-scale, each input a quarter LSB off its code centre,
+and takes the time to the end of the first conversion that is within 1 LSB of a reference code
+converted 2 us or more after release. A sixth release, in a bench of its own (wake_sleep), follows
+a power-down that starts at time zero, so it starts from the leakage equilibrium of the floating
+plates that a long sleep leaves (at ff_hot the top plate at 1.04 V and the plates at 0.03 to
+0.17 V). The worst of the five gives 1.17 us at tt, ss_cold and ff_hot, and the release from the
+long sleep 1.14 us (CI run, wake and wake_sleep benches). That is the first conversion's DRDY, so
+the first code after every release was within 1 LSB of its reference. The bias node is within 2%
+of its final value 62.5, 97.5 and 47.5 ns after the worst of the five releases at tt, ss_cold and
+ff_hot, and 72.5, 172.5 and 47.5 ns after the release from the long sleep, in the same runs.
 
 ![Wake-up at tt](wake_up.png)
 
-The plot shows the first release of `signoff sim signoff/arran.toml wake --corner tt` (schematic
-blocks and extracted core), the one from a long sleep. PD falls a quarter cycle before a falling
-CLK edge, and DRDY rises 1.14 us later with code 512 for an input of 512.75 LSB. `make plots` runs
-that command and draws the plot with `doc/plots.py`.
+The plot shows the release from a long sleep, `signoff sim signoff/arran.toml wake_sleep --corner tt`
+on the drawn and extracted leaves. PD falls a quarter cycle before a falling CLK edge, and DRDY
+rises 1.14 us later with code 513 for an input of 512.75 LSB, the same code as the reference.
+`make plots` runs that command and draws the plot with `doc/plots.py`.
 
 Releasing RST_N with PD low starts the same sequence, with the same 6-cycle first sample.
 
@@ -133,31 +134,33 @@ corner that the row does not judge.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Code error after an endpoint fit, 16 DC inputs from 2% to 98% of full scale, each a quarter LSB off its code centre, 1 MS/s (an ideal converter reads 0.4667) | 1 LSB max | 0.4667 | 0.4667 | 0.4667 | schematic blocks, extracted core | dc |
-| Wake-up, PD release to the first code within 1 LSB of the reference, worst of six releases, one from a long sleep | 1.5 us max | 1.17 | 1.17 | 1.17 | schematic blocks, extracted core | wake |
+| Code error after an endpoint fit, 16 DC inputs from 2% to 98% of full scale, each a quarter LSB off its code centre, 1 MS/s (an ideal converter reads 0.4667) | 1 LSB max | 0.7333 | 0.4667 | 0.4667 | drawn and extracted leaves | dc |
+| Wake-up, PD release to the first code within 1 LSB of the reference, worst of five releases after 1 us asleep | 1.5 us max | 1.17 | 1.17 | 1.17 | drawn and extracted leaves | wake |
+| Wake-up from the state that a long sleep leaves (a row of the project's own) | 1.5 us max | 1.14 | 1.14 | 1.14 | drawn and extracted leaves | wake_sleep |
 | Bias start-up to 2%, worse of PD release and a 1 us supply ramp, ns | 500 ns max | 71 | 216 | 42 | extracted core | bias |
-| Power-down current, AVDD + VREF + VCM, uA | 0.5 uA max | | | 0.182 | schematic blocks, extracted core | pd |
-| Active AVDD current at 1 MS/s, uA | 300 uA max | 63.5 | | | schematic blocks, extracted core | dc |
+| Power-down current, AVDD + VREF + VCM, uA | 0.5 uA max | | | 0.175 | drawn and extracted leaves | pd |
+| Active AVDD current at 1 MS/s, uA | 300 uA max | 64.5 | | | drawn and extracted leaves | dc |
 | Comparator offset, \|mean\| + 3 sigma of 30 fixed-seed samples, mV | 12 mV max | 8.47 | 9.89 | 7.99 | extracted core, mismatch | offset |
-| SNDR at -1 dBFS near 48 kHz, dB | 54 dB min | 57.5 | 57.6 | 56.9 | model, its parameters from the extracted core and schematic blocks | model |
-| Model against transistors on the DC set, LSB, from the same run as the code error | 1 LSB max | 0 | 0 | 1 | model against schematic blocks and extracted core | dc |
+| SNDR at -1 dBFS near 48 kHz, dB | 54 dB min | 57.6 | 57.6 | 56.9 | model, its parameters from the drawn and extracted leaves | model |
+| Model against transistors on the DC set, LSB, from the same run as the code error | 1 LSB max | 1 | 1 | 0 | model against the drawn and extracted leaves | dc |
+| Top plate's error at the last decision, transistors against the model (a row of the project's own), LSB | 0.1 LSB max | 0.0738 | 0.2288 | 0.0728 | model against the drawn and extracted leaves | dc (open at ss_cold) |
 | Failed checks of the controller bench against the model (68,842 checks, 305 conversions) | 0 | 0 | | | RTL against the model | logic |
 | Unknown controller outputs after reset | 0 | 0 | | | RTL in Icarus | reset |
 | Controller route violations | 0 | 0 | | | controller through the kit's OpenROAD flow | flow |
 | Controller setup slack, worst of the slow and fast corners, 5% derate, ns | 0 ns min | 1.190 | | | controller through the kit's OpenROAD flow | flow |
 | Controller hold slack, worst of the slow and fast corners, 5% derate, ns | 0 ns min | 0.058 | | | controller through the kit's OpenROAD flow | flow |
-| Code error at 2 MS/s (stretch row), LSB | 1 LSB max | 0.4667 | 0.4667 | 0.4667 | schematic blocks, extracted core | dc2 |
+| Code error at 2 MS/s (stretch row), LSB | 1 LSB max | 0.6667 | 0.7333 | 0.4667 | drawn and extracted leaves | dc2 |
 | Comparator input noise, an estimate from .noise (stretch row), mV rms | 0.3 mV rms max | 0.180 | 0.177 | 0.220 | schematic core | noise |
 | Preamplifier output common mode at ff, 100 C, 1.08 V (a row of the project's own), V | 0.6 V min | | | 0.625 | schematic core | noise, at vdd = 1.08 V |
 | Controller codes differing between gate level and RTL, 16 conversions (a row of the project's own) | 0 | 0 | | | routed controller in Icarus | flow |
 | Controller DVDD power converting at 1 MS/s, typical Liberty estimate (a row of the project's own), uW | 40 uW max | 25.82 | | | routed controller, gate-level workload | flow |
-| Controller DVDD asleep, CLK running at 16 MHz, code 0 (a row of the project's own), uA | 10 uA max | 0.403 | 0.246 | 3.317 | routed controller on the kit's cell transistors | asleep |
+| Controller DVDD asleep, CLK running at 16 MHz, code 0 (a row of the project's own), uA | 10 uA max | 0.403 | 0.248 | 3.317 | routed controller on the kit's cell transistors | asleep |
 | Share of that current drawn by the running CLK (a row of the project's own), uA | 1 uA max | 0.368 | 0.243 | 0.616 | routed controller on the kit's cell transistors | asleep |
 
 The logic, reset and flow benches have no SPICE corner and run once. Their value stands in the
-tt column. The model's offset at ff_hot is -0.30 LSB, against between -0.25 and +0.25 LSB for
-the transistors, so eight inputs that sit a quarter LSB below their code centre convert one code
-lower in the model there, and the agreement reads 1 LSB, at its limit.
+tt column. The model's codes agree with the transistors' within 1 LSB at every corner, at that
+limit at tt and ss_cold. At ss_cold the transistors' top plate sits 0.20 to 0.23 LSB below the
+model's at the last decision of every conversion, so the top-plate row is open there.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 noise figure is an estimate from .noise on the core's schematics and says so.
@@ -169,7 +172,9 @@ Other figures from the same CI run, which no row bounds:
 | Core current (bias and preamplifier, strobe low), uA | 60.3 | 40.9 | 93.2 | extracted core | bias |
 | Preamplifier gain | 6.28 | 5.77 | 6.03 | schematic core | noise |
 | Noise of the preamplifier and of the latch, mV rms (schematic estimate) | 0.170, 0.061 | 0.169, 0.055 | 0.196, 0.099 | schematic core | noise |
-| Latch decision time at 0.2 mV past the trip point, ns (budget 10 ns) | 2.5 | 5.2 | 1.7 | extracted core | `signoff run signoff/comparator.toml`, decision |
+| Latch decision time at 0.2 mV past the trip point, ns (budget 10 ns) | 2.48 | 5.19 | 1.68 | extracted core | `signoff run signoff/comparator.toml`, decision |
+| Largest bit weight error of the array after a gain fit, LSB (budget 0.1) | 0.044 | 0.041 | 0.048 | extracted array | `signoff run signoff/drawn.toml`, cdac |
+| MSB plate within 1/4 LSB, ns (budget 15.6 ns) | 6.98 | 10.12 | 4.82 | extracted bank and array | `signoff run signoff/drawn.toml`, switchbank |
 
 ## Transfer, offset and gain
 
@@ -179,30 +184,32 @@ endpoint line through the 16 DC inputs.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Offset (untrimmed), LSB | -0.2606 | -0.2606 | -0.2606 | CI run, dc |
-| Gain error (untrimmed), % | 0.0509 | 0.0509 | 0.0509 | CI run, dc |
-| Code at VIN = VREF + 50 mV (850 mV) | 1023 | 1023 | 1023 | `signoff sim signoff/arran.toml overrange --corner CORNER`, before the clock gate |
-| Code at VIN = -50 mV | 0 | 0 | 0 | `signoff sim signoff/arran.toml overrange --corner CORNER`, before the clock gate |
-| Code at the lowest DC input (16.211 mV, a quarter LSB above the centre of code 20) | 20 | 20 | 20 | CI run, dc |
+| Offset (untrimmed), LSB | -0.2606 | 0.7606 | -0.2606 | CI run, dc |
+| Gain error (untrimmed), % | 0.0509 | -0.0509 | 0.0509 | CI run, dc |
+| Code at VIN = VREF + 50 mV (850 mV) | 1023 | 1023 | 1023 | `signoff sim signoff/arran.toml overrange --corner CORNER`, on the schematic leaves before the clock gate |
+| Code at VIN = -50 mV | 0 | 0 | 0 | the same |
+| Code at the lowest DC input (16.211 mV, a quarter LSB above the centre of code 20) | 20 | 21 | 20 | CI run, dc |
 | Code at the highest DC input (783.789 mV, a quarter LSB below the centre of code 1003) | 1003 | 1003 | 1003 | CI run, dc |
 
-The offset and gain error above are those of an ideal converter on this DC set, since every input
-sits a quarter LSB off a code centre: the transistors' codes equal the ideal codes at every input
-and corner (CI run, dc). The overrange run was repeated at tt on the clock-gated controller
-(`signoff sim signoff/arran.toml overrange --corner tt`) and again gave 1023 and 0.
+The DC codes at ff_hot equal an ideal converter's at every input, so the offset and gain error
+there are the ideal's on this set. At tt the inputs a quarter LSB above their code centre from
+544.75 LSB up convert one code higher (545, 676, 807 and 938), and at ss_cold every such input
+does, which moves the endpoint offset to +0.76 LSB (CI run, dc). The overrange run was repeated
+at tt on the clock-gated controller (`signoff sim signoff/arran.toml overrange --corner tt`) and
+again gave 1023 and 0; it was not run on the drawn leaves.
 
 The nominal figures above carry no mismatch. With mismatch the offset follows the comparator's
-own random offset, about 3 LSB sigma, as shown by the DC set over 8 fixed-seed samples
-(`make dc-mismatch`, recorded in Mismatch runs, section DC set over mismatch, made with the earlier
-DC set on the code centres and not run again on the present one):
+own random offset, about 3 LSB sigma, as shown by the DC set over 8 fixed-seed samples on the
+drawn converter (`make dc-mismatch`, recorded in Mismatch runs, section DC set over mismatch):
 
 | Corner | Offset, LSB | Gain error, % | Code error, LSB |
 |---|---|---|---|
-| tt | -2 to +8 | 0.000 | 0 to 1.000 |
-| ss_cold | -3.02 to +9.00 | -0.102 to +0.102 | 0 to 1.000 |
+| tt (6 of 8 samples ran) | -4.26 to +4.74 | 0.051 | 0.467 to 0.933 |
+| ss_cold | -4.26 to +4.74 | -0.051 to +0.051 | 0.467 to 0.933 |
 
-Every sample meets the code error's limit of 1 LSB, but 10 of the 16 sit on it or within 0.14 LSB
-of it, so the row has no margin over mismatch. The comparator's offset over 200 fixed-seed samples
+Every sample that ran meets the code error's limit of 1 LSB, the worst at 0.933 LSB. Two samples
+at tt stopped in the model's block deck, which found no operating point in those draws, and gave no
+code error. The comparator's offset over 200 fixed-seed samples
 at tt is 7.77 mV as |mean| + 3 sigma, with a sigma of 2.57 mV (`make offset-200`, extracted core, made with the offset deck's earlier 16 MHz strobe).
 If your system needs a smaller offset, you must calibrate it outside the macro.
 
@@ -210,10 +217,13 @@ If your system needs a smaller offset, you must calibrate it outside the macro.
 
 Records too long for a transistor run come from the behavioural model, `model/arran.py`. It takes
 its parameters from block simulations at the same corner: the comparator's offset from the
-extracted core, its noise from the .noise estimate on the core's schematics, and the unit
-capacitor, top-plate capacitance, sampler resistance and top-switch injection from the schematic
-array and sampler with the extracted core on the top plate. Every unit capacitor carries one
-fixed-seed draw of the kit's cap_cmim mismatch, and each conversion adds kT/C and comparator noise.
+extracted core, its noise from the .noise estimate on the core's schematics, the unit capacitor,
+top-plate capacitance and sampler resistance from block decks on the drawn and extracted array,
+sampler and core, and the top-switch injection from a deck in which the converter's own drawn
+sequencer drives the drawn sampler, array, switch bank and core. Each plate's capacitance to the
+top plate is its units plus its extracted coupling to the top plate, read from the extracted
+array by net. Every unit capacitor carries one fixed-seed draw of the kit's cap_cmim mismatch,
+and each conversion adds kT/C and comparator noise.
 
 ![Model spectrum at tt](model_spectrum.png)
 
@@ -221,25 +231,26 @@ fixed-seed draw of the kit's cap_cmim mismatch, and each conversion adds kT/C an
 
 Both plots are from `signoff sim signoff/arran.toml model --corner tt`, drawn by `make plots`. The
 spectrum is a coherent record of 4096 codes at 1 MS/s, with a -1 dBFS sine at 48.096 kHz and no
-window. In that run the model gave an SNDR of 57.5 dB and an SFDR of 68.9 dBc, a DNL of -0.648 to
-+0.235 LSB and an INL of -0.477 to +0.466 LSB over codes 1 to 1022 (endpoint fit). The SNDR row
+window. In that run the model gave an SNDR of 57.6 dB and an SFDR of 70.1 dBc, a DNL of -0.703 to
++0.037 LSB and an INL of -0.482 to +0.450 LSB over codes 1 to 1022 (endpoint fit). The SNDR row
 above takes its values from the CI run at every corner.
 
 The model's parameters and figures at each corner, from the same CI run (model bench):
 
 | Parameter or figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Unit capacitor, fF | 2.132 | 2.327 | 1.937 |
-| Top-plate parasitic, fF, and attenuation | 226, 0.906 | 215, 0.917 | 233, 0.895 |
+| Unit capacitor (1.14 x 1.15 um), fF | 2.150 | 2.346 | 1.954 |
+| Array to the top plate, pF, with the straps' coupling to each unit's own plate | 2.418 | 2.619 | 2.217 |
+| Top-plate parasitic beside the array, fF, and attenuation | 253, 0.905 | 241, 0.916 | 260, 0.895 |
 | Comparator offset (no mismatch), mV | 0.012 | -0.047 | 0.016 |
 | Comparator noise (schematic estimate), mV rms | 0.180 | 0.177 | 0.220 |
-| Top-switch injection, fC | 0.176 | -0.150 | 0.502 |
-| kT/C referred to the input, uV rms | 45.8 | 41.5 | 53.9 |
-| Largest sampling time constant, ns | 2.77 | 4.59 | 2.45 |
-| SNDR, dB | 57.5 | 57.6 | 56.9 |
-| ENOB from (SNDR - 1.76)/6.02 at -1 dBFS, bits | 9.27 | 9.28 | 9.16 |
-| SFDR, dBc | 68.9 | 69.0 | 69.0 |
-| Largest DNL and INL, LSB | 0.65, 0.48 | 0.65, 0.48 | 0.65, 0.48 |
+| Top-switch injection, fC | -0.363 | -0.615 | -0.178 |
+| kT/C referred to the input, uV rms | 43.5 | 39.7 | 50.9 |
+| Largest sampling time constant, ns | 3.33 | 5.30 | 3.00 |
+| SNDR, dB | 57.6 | 57.6 | 56.9 |
+| ENOB from (SNDR - 1.76)/6.02 at -1 dBFS, bits | 9.27 | 9.28 | 9.17 |
+| SFDR, dBc | 70.1 | 70.3 | 70.3 |
+| Largest DNL and INL, LSB | 0.70, 0.48 | 0.70, 0.48 | 0.71, 0.49 |
 
 The DNL and INL are the same at every corner because the mismatch draw is relative and its seed
 fixed, and the model's static transfer has no other error of that size.
@@ -248,19 +259,19 @@ fixed, and the model's static transfer has no other error of that size.
 
 | Supply | State | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| AVDD | converting at 1 MS/s, uA | 63.45 | 43.73 | 97.03 | CI run, dc |
-| VREF | converting at 1 MS/s, uA | 1.440 | 1.544 | 1.344 | CI run, dc |
-| VCM | converting at 1 MS/s, uA | -0.105 | -0.119 | -0.093 | CI run, dc |
-| DVDD, output inverters | converting at 1 MS/s, uA | 0.094 | 0.073 | 0.239 | CI run, dc |
+| AVDD | converting at 1 MS/s, uA | 64.49 | 44.69 | 98.12 | CI run, dc |
+| VREF | converting at 1 MS/s, uA | 1.950 | 2.061 | 1.846 | CI run, dc |
+| VCM | converting at 1 MS/s, uA | -0.119 | -0.131 | -0.106 | CI run, dc |
+| DVDD, output inverters | converting at 1 MS/s, uA | 0.219 | 0.189 | 0.363 | CI run, dc |
 | DVDD, controller | converting at 1 MS/s, uA | 21.5 | 18.9 | 24.6 | CI run, flow (typical, slow and fast Liberty views) |
-| AVDD | power-down, nA | 6.28 | 4.31 | 181.7 | `signoff sim signoff/arran.toml pd --corner CORNER` |
-| VREF | power-down, nA | -0.002 | 0.001 | -0.18 | the same |
-| VCM | power-down, nA | -0.33 | -0.28 | -0.02 | the same |
-| AVDD + VREF + VCM | power-down, uA | 0.0066 | 0.0046 | 0.182 | the same; CI run, pd at ff_hot |
-| DVDD, output inverters | power-down, uA | 0.0006 | 0.00002 | 0.086 | the same |
-| DVDD, controller | power-down, CLK running, code 0, uA | 0.403 | 0.246 | 3.317 | CI run, asleep |
-| DVDD, controller | power-down, CLK running, code 1023, uA | 0.413 | 0.254 | 3.535 | `signoff sim signoff/arran.toml asleep --corner CORNER --at code=1023` |
-| All supplies | power-down, CLK running, uA | 0.410 | 0.251 | 3.585 | the sums of the rows above; at ff_hot signoff's figure macro_asleep_ua |
+| AVDD | power-down, nA | | | 175.1 | CI run, pd |
+| VREF | power-down, nA | | | -0.035 | CI run, pd |
+| VCM | power-down, nA | | | 0.003 | CI run, pd |
+| AVDD + VREF + VCM | power-down, uA | | 0.0038 | 0.175 | CI run, pd at ff_hot; ss_cold from `make crossings` |
+| DVDD, output inverters | power-down, uA | | | 0.086 | CI run, pd |
+| DVDD, controller | power-down, CLK running, code 0, uA | 0.403 | 0.248 | 3.317 | CI run, asleep |
+| DVDD, controller | power-down, CLK running, code 1023, uA | 0.413 | 0.254 | 3.535 | `signoff sim signoff/arran.toml asleep --corner CORNER --at code=1023`, on the previous tree; the controller is unchanged |
+| All supplies | power-down, CLK running, uA | | | 3.578 | signoff's figure macro_asleep_ua |
 
 A negative current flows out of the pin. The power-down figures are means over 1 us with CLK
 running and VIN at mid-scale, after the converter has converted once, and, for the controller,
@@ -276,42 +287,51 @@ You may leave CLK running in power-down. The clock gate stops it at the controll
 what CLK still drives there (the clock inverter and the gate's CLK pin) draws 0.37 uA at tt and
 0.62 uA at ff_hot. The rest of the controller's current in power-down is leakage of its 180
 cells, which depends on the code held (code 1023 adds 0.22 uA at ff_hot). The whole macro in
-power-down therefore draws 3.59 uA at ff_hot, above the 0.5 uA that the specification sets for
+power-down therefore draws 3.58 uA at ff_hot, above the 0.5 uA that the specification sets for
 AVDD, VREF and VCM, because DVDD stays live. A switched controller supply is not part of this
 release.
 
 The Walden figure of merit, P / (2^ENOB x 1 MS/s), over all supplies (AVDD, VREF, VCM and DVDD with
-the controller), with the model's ENOB at -1 dBFS, is 168 fJ/step at tt (103.3 uW), 111 fJ/step at
-ss_cold (69.1 uW) and 284 fJ/step at ff_hot (162.0 uW, or 290 fJ/step with the controller's
-leakage at 100 C). The controller is 20% to 30% of that power.
+the controller), with the model's ENOB at -1 dBFS, is 170 fJ/step at tt (105.0 uW), 114 fJ/step at
+ss_cold (70.5 uW) and 286 fJ/step at ff_hot (163.9 uW, or 292 fJ/step with the controller's
+leakage at 100 C). The controller is 20% to 29% of that power.
 
 At ff, 100 C and 1.08 V, a crossing inside the operating conditions that the three corners miss,
-the converter's pd bench reads 0.168 uA (`make crossings`, recorded in Corner crossings, before
-the clock gate). Note that the comparator's output latch has no power-down device that forces it
+the converter's pd bench reads 0.162 uA on the drawn converter (`make crossings`, recorded in
+Corner crossings). Note that the comparator's output latch has no power-down device that forces it
 to a rail. A simulation that starts the core in power-down from an operating point can hold that
 latch balanced at mid-rail, where it drew 46.2 uA at the same crossing, so start such a
 simulation from a supply ramp, or convert once before power-down, as the project's benches do.
-In the wake bench, which now starts in power-down from its operating point, the latch tips to a
-rail within 150 ns at every corner.
+In the long-sleep wake bench, which starts in power-down from its operating point, the latch tips
+to a rail within 150 ns at every corner.
 
 ## Area
 
-| Part | Area | Basis |
-|---|---|---|
-| Comparator core (bias, preamplifier, latch), drawn | 66.5 x 73.9 um = 4,915 um^2 | the drawn layout, `make layout` |
-| CDAC, 1024 units, and the one unit in the sampler that cancels the top switch's injection | about 6,670 um^2 (81.6 um square), an estimate | 1025 units. Each unit is a 1.14 x 1.14 um cap_cmim whose Metal5 plate extends 0.6 um beyond it on every side (2.34 um), and neighbouring plates are 0.21 um apart (the Metal5 space), a pitch of 2.55 um. No dummy ring or routing channel is counted. |
-| VCM decoupling, about 2 pF | about 1,420 um^2, an estimate | one 36.5 x 36.5 um cap_cmim with its 0.6 um Metal5 margin |
-| Sampler, bit switches, hold sequencer, strobe gate, PD buffer, output inverters (444 devices) | about 2,630 um^2, an estimate | each device at the density of the kit's sg13g2_inv_1 (5.44 um^2 for two devices and 1.86 um of gate width), which gives 2.92 um^2 for each um of width and at least 2.72 um^2 a device, placed at 70% |
-| Controller | 3,467 um^2 of cells, 180 cells without fill | the controller's OpenROAD flow (CI run, flow), placed at 30% in a die of its own |
-| Macro | about 19,100 um^2, an estimate | the sum of the rows above, before top-level wiring |
+Every analog leaf is drawn (`make layout`), and `signoff run signoff/comparator.toml` and
+`signoff run signoff/drawn.toml` sign each off with zero DRC errors and an LVS match.
 
-Only the comparator core is drawn. Every other area is an estimate, and the macro will be larger
-by its top-level wiring, the array's dummies and the controller.
+| Part | Area, um^2 | Basis |
+|---|---|---|
+| CDAC, 1024 units of 1.14 x 1.15 um and 132 dummies, 100.88 x 118.59 um | 11,963 | drawn |
+| Comparator core (bias, preamplifier, latch), 66.50 x 73.91 um | 4,915 | drawn |
+| Switch bank, 86.52 x 35.55 um | 3,076 | drawn |
+| Hold sequencer, 19.80 x 35.45 um | 702 | drawn |
+| Sampler with the injection trim unit, 52.69 x 11.23 um | 592 | drawn |
+| Strobe gate, PD buffer, 12 output inverters | 168, 68, 370 | drawn |
+| VCM decoupling, about 2 pF | about 1,420, an estimate | one 36.5 x 36.5 um cap_cmim, not drawn |
+| Controller | 3,467 of cells, 180 cells without fill | the controller's OpenROAD flow (CI run, flow) |
+| Macro | about 26,700, an estimate | the drawn leaves (21,854), the VCM capacitor and the controller's cells, before top-level wiring |
+
+The macro is not assembled yet, so its figure leaves out the wiring between the leaves and the
+controller's placement density. The array's trunks leave its south edge 1 um apart, while the
+switch bank's plate outputs are 6.78 um apart, so the assembly fans them out.
 
 ![The drawn comparator core](comparator_layout.png)
 
-The picture is made by `make layout-png` from the layout that `layout/comparator.py` draws with
-the kit's PCells.
+![The drawn capacitor array](cdac_layout.png)
+
+The pictures are made by `make layout-png` from the layouts that `layout/comparator.py` and
+`layout/cdac.py` draw with the kit's PCells.
 
 ## Connecting Arran
 
@@ -320,12 +340,39 @@ higher impedance or slower edges has not been simulated.
 
 | Pin | Source in the testbenches | What you must provide |
 |---|---|---|
-| VREF | 0.8 V through 10 ohm | A reference that stays within a fraction of an LSB of 0.8 V while the bit switches draw charge from it in every bit cycle. The macro has no VREF decoupling of its own beyond about 40 fF of estimated bus wiring, so the 10 ohm must hold at the bit-cycle rate. It draws 1.34 to 1.54 uA on average at 1 MS/s. |
+| VREF | 0.8 V through 10 ohm | A reference of 1 kohm or less at the pin. Each conversion at 1 MS/s draws about 1.95 pC (tt) to 2.06 pC (ss_cold) from VREF on the drawn array, most of it in the first bit cycles, and the macro has no VREF decoupling of its own beyond its bus wiring. See VREF source below. |
 | VCM | 0.65 V through 10 ohm | A low-impedance 0.65 V. The macro carries about 2 pF of cap_cmim on VCM at the comparator's reference input, which keeps the latch's kickback off it. VCM draws almost no DC current. |
 | VIN | your signal through 1 kohm | A source of 1 kohm or less. The array presents about 2.2 pF during sampling, and each conversion takes its charge from VIN at the start of the sample. |
 | CLK | DVDD levels through 100 ohm, 0.5 ns edges, 50% duty | A clean clock at 16 times the sample rate. The strobe fires on the rising edge and the array settles while CLK is low, so keep the duty cycle near 50%. Only 16 MHz and 32 MHz were simulated. |
 | PD | DVDD levels through 100 ohm, 0.5 ns edges | A level, asynchronous to CLK. Hold it high to power down. It needs no setup time to CLK, since the analog responds at once and the controller synchronises it. |
 | RST_N | DVDD levels through 100 ohm, 0.5 ns edges | Assert it low at power-up. It clears the controller without a clock edge, and its release is synchronised once CLK runs with PD low. |
+
+### VREF source
+
+`make vref-sweep` runs the DC set on the drawn converter with VREF fed from 0.8 V through a
+series resistance and no decoupling beyond the macro's own bus, at tt and ss_cold. The code error
+after an endpoint fit stays within 1 LSB up to 3 kohm at both corners and fails at 5 kohm at
+ss_cold and at 10 kohm at tt. This fits the MSB plate's settling through the source: with about
+1.2 pF on that plate, a step of VREF/2 needs 7.6 time constants to come within a quarter LSB,
+27 ns at 3 kohm and 46 ns at 5 kohm, against the 31 ns of a half cycle (an estimate, not a
+simulated figure).
+
+| VREF source, ohm | Code error at tt, LSB | Code error at ss_cold, LSB |
+|---|---|---|
+| 10 (the testbenches) | 0.733 | 0.467 |
+| 300 | 0.733 | 0.933 (from power-up) |
+| 1,000 | 0.733 | 0.467 |
+| 3,000 | 0.467 | 0.467 |
+| 5,000 | 0.667 | 38.6 |
+| 10,000 | 39.2 | 103.4 |
+
+The 10 ohm row is the CI run's dc bench. At 300 ohm and ss_cold the converter's operating point
+failed, so that point was run from power-up (`benches/vref_sweep.py --power-up`); every other
+point started from its operating point. The VREF current is 1.94 uA at tt and 2.05 uA at ss_cold
+in every run up to 5 kohm, so a conversion draws about 1.94 pC at tt and 2.05 pC at ss_cold
+(1.44 and 1.54 pC on the schematic array before it was drawn, whose plates' coupling the
+drawing adds). Drive VREF from a source of 1 kohm or less, a third of the largest that held.
+A decoupling capacitor on VREF was not simulated.
 
 DOUT and DRDY are driven by the controller's standard cells. The flow constrains every output to
 settle within 3 ns of the falling CLK edge into 10 fF, met with 1.19 ns to spare at the slow
@@ -337,9 +384,10 @@ These items are open on the project's list of pending items, `signoff/pending`:
 
 | Item | State |
 |---|---|
-| Simulator time-step aborts | Two converter transients stopped with "Timestep too small" while the latch regenerated. No abort was seen with the settings now in use, but an input that nobody chose could still stop a run. This is a limit of the simulation, not a figure of the macro. |
-| Whole-converter run time | The wake bench takes 466 to 473 s a corner in CI, over the project's own budget of 420 s a run. The whole CI run stays within its 20 minutes and 120 CPU-minutes. It does not affect any figure. |
-| VREF source | Every run drives VREF from 0.8 V through 10 ohm. The charge that a conversion draws from VREF, the largest source resistance for 1 LSB and the network to use are not yet stated. They come with the drawn array. |
+| Top-plate agreement at ss_cold | The transistors' top plate at the last decision of each DC conversion sits 0.20 to 0.23 LSB below the model's at ss_cold, against 0.1 LSB (tt and ff_hot meet it). The code agreement and the code error still hold there. The cause is not found. |
+| Array plate load | Each plate's load to everything but the top plate is within 1.5 fF a unit for the array as a whole (0.655 fF) and for p9 to p6, but not for p5 to the terminating plate, whose trunks run from the array's centre to its edge. The MSB still settles well inside its half cycle at 32 MHz. |
+| Simulator time-step aborts | Two converter transients once stopped with "Timestep too small" while the latch regenerated. No abort was seen with the settings now in use, but an input that nobody chose could still stop a run. This is a limit of the simulation, not a figure of the macro. |
+| Whole-converter run time | The whole-converter benches take 420 to 622 s a run in CI, over the project's budget of 420 s, and CI as a whole took 26 min 53 s and 132 CPU-minutes, over its aims of 25 minutes and 120 CPU-minutes and within the 150 CPU-minute limit. It does not affect any figure. |
 
-The whole macro in power-down draws 3.59 uA at ff_hot because the controller's DVDD stays live
+The whole macro in power-down draws 3.58 uA at ff_hot because the controller's DVDD stays live
 (see Supply currents). No row bounds that figure until the controller's supply is switched.

@@ -168,6 +168,9 @@ of the array: they differ by -1.95% to +2.54% over the samples (sigma 1.54%), so
 cap_cmim mismatch is drawn for every instance, as the CDAC's 1024 separate units need. Sample k
 draws the same mismatch at both corners.
 
+The table below is the earlier run, on the schematic leaves with the extracted core and the DC
+set on the code centres. The run on the drawn converter follows it.
+
 | Corner | Sample | Code error, LSB | Offset, LSB | Gain error, % |
 |---|---|---|---|---|
 | tt | 1 | 0.000 | 5.00 | 0.000 |
@@ -194,3 +197,40 @@ A code then moves by one where the array's own error there (the MSB step at mid-
 sample 3 at tt, for example) is a fraction of an LSB. The nominal runs, whose offset is 0 LSB,
 show a code error of 0 LSB at every corner. The run took about 36 minutes of wall time on 4
 cores, with other runs sharing the machine.
+
+### On the drawn converter
+
+`make dc-mismatch` was run again with every analog leaf simulated from its extraction and the DC
+set a quarter LSB off the code centres, where an ideal converter reads 0.467 LSB. The mismatch
+draws are the same as in the earlier run (sample k draws the same at both corners).
+
+| Corner | Sample | Code error, LSB | Offset, LSB | Gain error, % | Unit cap mismatch, % |
+|---|---|---|---|---|---|
+| tt | 1 | 0.800 | -4.26 | 0.051 | -1.95 |
+| tt | 2 | failed | | | -1.50 |
+| tt | 3 | failed | | | -1.34 |
+| tt | 4 | 0.533 | 3.74 | 0.051 | +0.38 |
+| tt | 5 | 0.467 | 2.74 | 0.051 | -0.29 |
+| tt | 6 | 0.467 | -0.26 | 0.051 | +2.54 |
+| tt | 7 | 0.933 | 4.74 | 0.051 | -0.81 |
+| tt | 8 | 0.467 | 0.74 | 0.051 | +1.32 |
+| ss_cold | 1 | 0.933 | -4.26 | 0.051 | -1.95 |
+| ss_cold | 2 | 0.467 | 3.76 | -0.051 | -1.50 |
+| ss_cold | 3 | 0.933 | 4.74 | 0.051 | -1.34 |
+| ss_cold | 4 | 0.467 | 3.76 | -0.051 | +0.38 |
+| ss_cold | 5 | 0.467 | 2.74 | 0.051 | -0.29 |
+| ss_cold | 6 | 0.867 | -0.26 | 0.051 | +2.54 |
+| ss_cold | 7 | 0.600 | 4.74 | 0.051 | -0.81 |
+| ss_cold | 8 | 0.467 | 1.74 | 0.051 | +1.32 |
+
+Every sample that ran meets the 1 LSB limit, with 0.933 LSB as the largest (tt sample 7,
+ss_cold samples 1 and 3). Samples 2 and 3 at tt failed: their transistor runs started, but the
+model's array deck (`benches/blocks/model_array.sp`, which the dc bench runs beside them) found no
+operating point for its transient ("Timestep too small; trouble with node vref") in those two
+draws, so the dc bench stopped with an error and printed no code error. The same deck's AC
+operating point converged, and adding `.option rshunt=1e13` or running the transient first did
+not mend it; the cause was not found. The nominal decks are not affected. The script stopped
+before its own table, so the table above was read from each run's log in
+`build/dev/mismatch/run/spec/`. The run took about 35 minutes of wall time on 4 cores, beside the
+crossings and the VREF sweep.
+
