@@ -181,7 +181,7 @@ project's own is met at every corner it names except top_plate_agreement at ss_c
 `signoff/pending`, and the four planted faults of that configuration are caught: the start-up
 gate by bias_startup, the half-bit CDAC (which now redraws the array) by sndr, the kept trial bit
 by logic_bench, and the clock gate enabled by RST_N alone by controller_asleep_switching, at every
-corner. `signoff/pending` also holds four open items of the project's own: the run time of the
+corner. `signoff/pending` also holds three open items of the project's own: the run time of the
 whole-converter benches and of CI, the simulator's time-step aborts, and the array's plate load
 for the small bits.
 
