@@ -261,6 +261,12 @@ extraction in every converter bench. The failures below were met while drawing t
 | The model's injection deck, driven by the sequencer, read 3.7 fC (-2.2 LSB of offset) at tt against the transistors' near-zero offset | It read the top plate as the VIN gates began to open, while their own gate edge was already kicking the plates by 0.13 V | The deck reads the top plate's charge before the hold edge and once the bank has settled the plates at VREF and ground, since the VIN gates' injection leaves the top node's charge alone: 0.083 fC at tt on the schematic leaves |
 | The three small cells' scripts repeated the same 139 lines (`duplicates`) | Each was copied from the first | `layout/smallcell.py` draws a two-row cell from a table, and each script holds its table alone; the three GDS are identical to the copies' |
 
+The array's planted fault (`tests/faults/cdac_spine_close.patch`) draws the top plate's spine
+0.3 um from the east avss bar instead of 6 um, a slip that LVS passes, and the weight error then
+reads 0.106 to 0.126 LSB. A trunk run under a top-plate strap was tried first, in the gap between
+plates and along a row channel, but the estimated error came to only 0.03 to 0.07 LSB, under the
+row at some corner, because the neighbouring Metal5 plates shield such a trunk from the strap.
+
 The drawn sampler moves the top-plate injection by about +0.2 to +0.34 mV (up to 0.4 LSB), two
 thirds of it from the top switch's drawn diffusions and the rest from 0.33 fF of top to top_on and
 0.15 fF of top to top_on_b in the routing. The trim unit is already at the MIM.f minimum, so it
