@@ -59,8 +59,7 @@ def netlists():
                         if path.stem not in drawn]
 
 
-def deck(levels):
-    cells = netlists()
+def deck(levels, cells):
     stop = (3.75 + 16 * len(levels) + 1) * 62.5e-9
     return "\n".join([
         "* Arran conversion at typical",
@@ -96,13 +95,13 @@ def main():
         return 1
 
     # prepare the run folder
+    cells = netlists()
     FOLDER.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit / ".spiceinit", FOLDER / ".spiceinit")
-    (FOLDER / "convert.sp").write_text(deck(LEVELS))
+    (FOLDER / "convert.sp").write_text(deck(LEVELS, cells))
     environment = dict(os.environ, PDK="ihp-sg13g2")
 
     # run the converter and print each code as it comes
-    cells = netlists()
     drawn = sum(1 for path in cells if path.parent.name == "extracted")
     print(f"convert: {len(LEVELS)} inputs at tt, 1.2 V, 27 C, {drawn} drawn leaves from their "
           f"extraction, the controller in d_cosim, a few minutes on one core", flush=True)

@@ -101,12 +101,9 @@ dbu = layout.dbu
 # A passive cell (the capacitor array) may hold substrate ties but no N+ area, so LU.b has
 # nothing to measure there; every other cell must hold devices and their ties.
 if passive:
-    if layout.find_layer(*ACTIV) is not None:
-        plus = region(layout, top, PSD) if layout.find_layer(*PSD) is not None else pya.Region()
-        if not (region(layout, top, ACTIV) - plus).is_empty():
-            stop(f"{gds} is passive but has N+ Activ ({ACTIV[0]}/{ACTIV[1]} outside pSD)")
-    if all(region(layout, top, layer).is_empty() for layer in METALS.values()
-           if layout.find_layer(*layer) is not None):
+    if not (region(layout, top, ACTIV) - region(layout, top, PSD)).is_empty():
+        stop(f"{gds} is passive but has N+ Activ ({ACTIV[0]}/{ACTIV[1]} outside pSD)")
+    if all(region(layout, top, layer).is_empty() for layer in METALS.values()):
         stop(f"{gds} has no metal")
 else:
     for name, layer in [("Activ", ACTIV), ("pSD", PSD), ("Metal1", METALS["Metal1"])]:
@@ -133,7 +130,7 @@ else:
 
 # spacing beside wide lines
 for name, layer in METALS.items():
-    metal = region(layout, top, layer) if layout.find_layer(*layer) is not None else pya.Region()
+    metal = region(layout, top, layer)
     if metal.is_empty():
         print(f"rules: {name} has no shapes")
         continue

@@ -35,13 +35,19 @@ def read_codes(record, supply):
     return conversions
 
 
-def sampled_inputs(record, conversions, supply, signal="vsrc"):
-    """The input held at the hold edge that started each conversion."""
+def hold_edges(record, conversions, supply):
+    """The hold edge that started each conversion: the last one before its DRDY."""
     holds = edges(record["time"], record["hold"], 0.5 * supply, rising=True)
-    inputs = []
+    found = []
     for ready, _ in conversions:
         started = [instant for instant in holds if instant < ready]
         if not started:
             raise WaveformError(f"conversion ready at {ready:g} s has no hold edge before it")
-        inputs.append(value_at(record["time"], record[signal], started[-1]))
-    return inputs
+        found.append(started[-1])
+    return found
+
+
+def sampled_inputs(record, conversions, supply, signal="vsrc"):
+    """The input held at the hold edge that started each conversion."""
+    return [value_at(record["time"], record[signal], instant)
+            for instant in hold_edges(record, conversions, supply)]

@@ -2,10 +2,9 @@
 
 from typing import NamedTuple
 
-from model.codes import read_codes, sampled_inputs
-from model.waveform import edges, value_at
+from model.codes import hold_edges, read_codes, sampled_inputs
 from model.linearity import code_error, ideal_code, offset_and_gain
-from model.waveform import WaveformError
+from model.waveform import WaveformError, edges, value_at
 
 # the top plate is read this long before the last strobe, once the array has settled
 DECISION_LEAD = 2e-9
@@ -71,14 +70,11 @@ def last_decisions(record, supply, strobe="xdut.strobe", top="xdut.top", lead=DE
     so the trial word is the code with bit 0 set.
     """
     time = record["time"]
-    holds = edges(time, record["hold"], 0.5 * supply, rising=True)
     strobes = edges(time, record[strobe], 0.5 * supply, rising=True)
+    conversions = read_codes(record, supply)
     found = []
-    for ready, code in read_codes(record, supply):
-        started = [instant for instant in holds if instant < ready]
-        if not started:
-            raise WaveformError(f"conversion ready at {ready:g} s has no hold edge before it")
-        decisions = [instant for instant in strobes if started[-1] < instant < ready]
+    for (ready, code), started in zip(conversions, hold_edges(record, conversions, supply)):
+        decisions = [instant for instant in strobes if started < instant < ready]
         if len(decisions) != BITS:
             raise WaveformError(f"conversion ready at {ready:g} s has {len(decisions)} strobes, "
                                 f"expected {BITS}")
