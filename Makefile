@@ -89,14 +89,20 @@ LAYOUT_SCRIPTS := $(addprefix layout/,comparator.py cdac.py sampler.py switchban
 	pdbuf.py clkgate.py outinv.py)
 
 .PHONY: layout layout-png rules
+# The kit's PCell library, loaded at every KLayout start, writes its preprocessed code to
+# fixed file names in the temporary directory and deletes them, so two KLayout runs at once
+# (fault copies built side by side) lose each other's files and the library fails to
+# register. Each recipe gives its runs a temporary directory of its own.
 layout:
-	@for script in $(LAYOUT_SCRIPTS); do \
-		KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r $$script || exit 1; \
+	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+	for script in $(LAYOUT_SCRIPTS); do \
+		TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py
-	ARRAN_GDS=build/layout/arran_cdac.gds ARRAN_PNG=doc/cdac_layout.png \
+	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py && \
+	TMPDIR=$$tmp ARRAN_GDS=build/layout/arran_cdac.gds ARRAN_PNG=doc/cdac_layout.png \
 		KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py
 
 # LU.b and wide-metal spacing measured on every drawn leaf; the array alone has no devices

@@ -260,6 +260,7 @@ extraction in every converter bench. The failures below were met while drawing t
 | The strobe-gate bench stopped with "Timestep too small" at ss_cold | A 20 ps print step | A 50 ps step in the small cells' benches |
 | The model's injection deck, driven by the sequencer, read 3.7 fC (-2.2 LSB of offset) at tt against the transistors' near-zero offset | It read the top plate as the VIN gates began to open, while their own gate edge was already kicking the plates by 0.13 V | The deck reads the top plate's charge before the hold edge and once the bank has settled the plates at VREF and ground, since the VIN gates' injection leaves the top node's charge alone: 0.083 fC at tt on the schematic leaves |
 | The three small cells' scripts repeated the same 139 lines (`duplicates`) | Each was copied from the first | `layout/smallcell.py` draws a two-row cell from a table, and each script holds its table alone; the three GDS are identical to the copies' |
+| The CI run of e6913a5 failed: the start-up fault's build (`make layout` in its copy) stopped with "'NoneType' object has no attribute 'cell_index'", while the same build alone drew every leaf | The kit's PCell library, which KLayout loads at every start, writes each PCell's preprocessed code to a fixed name in the temporary directory (for example `via_stack_code_pre.py`) and deletes it after loading, so the four fault copies that redraw the layouts side by side deleted each other's files and SG13_dev was left unregistered. Six `make layout` runs at once with an empty HOME failed three times in six | The Makefile gives each recipe that starts KLayout with the kit a temporary directory of its own (`mktemp -d`, removed on exit). Six runs at once then drew every leaf, twice in a row |
 
 The array's planted fault (`tests/faults/cdac_spine_close.patch`) draws the top plate's spine
 0.3 um from the east avss bar instead of 6 um, a slip that LVS passes, and the weight error then
