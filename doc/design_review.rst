@@ -491,7 +491,10 @@ machine of the same kind.
        core's dropped-via fault stays in a configuration of the core alone, and the converter
        decks set abstol to 100 pA, which halved the runs at ff_hot. Each run's and each
        extraction's cost is in the README.
-     - The clean-clone CI run's wall and CPU time in the README.
+     - The clean-clone CI run's wall and CPU time in the README (commit 8ace2f1: 24 min 53 s and
+       125.3 CPU-minutes). Running the fault copies side by side made the CI run of e6913a5 fail:
+       two KLayout runs at once lost the kit's PCell library, which each recipe now shields with
+       a temporary directory of its own (``doc/design_notes.md``, section Drawn leaves).
    * - E4
      - ``doc/mismatch.md``'s DC set over mismatch was made with the code-centred set, and
        ``doc/crossings.md`` before the clock gate.

@@ -28,7 +28,7 @@ has a gate of its own that opens only in the cycles where the group changes.
 
 ## Results
 
-The figures below were made by the clean-clone CI run of commit 9a2b217, `make test` (which runs
+The figures below were made by the clean-clone CI run of commit 8ace2f1, `make test` (which runs
 `signoff run` on `signoff/comparator.toml`, `signoff/drawn.toml` and `signoff/arran.toml` side by
 side), at the corners named, with the controller's RTL in d_cosim. The corners are tt (1.2 V,
 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 100 C, passives bcs). AVDD
@@ -191,32 +191,35 @@ From the same CI run, on this 8-core machine with every run sharing it, each run
 
 | Run | Wall time under the full run |
 |---|---|
-| dc (transistors and the model's block decks) | 567 to 602 s |
-| dc2 | 420 to 436 s |
-| wake (five releases) | 591 to 622 s |
-| wake_sleep (one release from a long sleep) | 88 to 94 s |
-| pd (ff_hot) | 224 s |
-| asleep | 35 to 40 s |
-| offset, one sample | 11 to 36 s, 12.5 s on average |
-| model | 53 to 58 s |
-| bias | 48 to 61 s |
+| dc (transistors and the model's block decks) | 528 to 567 s |
+| dc2 | 418 to 425 s |
+| wake (five releases) | 561 to 576 s |
+| wake_sleep (one release from a long sleep) | 93 to 97 s |
+| pd (ff_hot) | 206 s |
+| asleep | 36 to 38 s |
+| offset, one sample | 11 to 34 s, 12.4 s on average |
+| model | 56 to 62 s |
+| bias | 43 to 48 s |
 | noise | 2 s |
 | flow, logic, reset | 0 to 2 s each |
-| `signoff run signoff/drawn.toml`: DRC, LVS and extraction of 8 cells, then its rows | 22 s, 4 s and 3 s, then 211 s |
-| `signoff run signoff/comparator.toml`: DRC, LVS, extraction, its row and its fault | 23 s, 2 s, 2 s, 121 s, 56 s |
-| The faults of `signoff/arran.toml` | 162 s |
+| `signoff run signoff/drawn.toml`: DRC, LVS and extraction of 8 cells, then its rows and its fault | 19 s, 4 s and 3 s, then 182 s and 26 s |
+| `signoff run signoff/comparator.toml`: DRC, LVS, extraction, its row and its fault | 16 s, 1 s, 1 s, 105 s, 56 s |
+| The faults of `signoff/arran.toml` | 161 s |
 
 Extraction costs little: `signoff extract` takes 1.1 to 1.3 s for the array (1,156 cap_cmim and
 78 capacitors) and 0.9 to 1.9 s for each other leaf, so the drawn leaves cost their simulations.
 The converter netlist grew from about 490 schematic MOS to 593 extracted ones, with about 2,350
 coupling capacitors.
 
-The whole of `.ci/run`, on a clean clone of main with an empty HOME, took 26 min 53 s of wall time
-and 132.3 CPU-minutes (7,935 s of user and system time). That is over the 25-minute and
-120 CPU-minute aims and within the 150 CPU-minute limit. Its first 10 minutes shared the machine
-with the last runs of the DC mismatch and VREF sweeps and two short array decks, outside CI. The
-previous CI run (schematic leaves) took 19 min 56 s and 94.5 CPU-minutes. The whole-converter runs
-now take 420 to 622 s, over the 420 s budget a run, and stay on `signoff/pending`
+The whole of `.ci/run`, on a clean clone of main (commit 8ace2f1) with an empty HOME, took
+24 min 53 s of wall time and 125.3 CPU-minutes (7,516 s of user and system time). That is within
+the 25-minute aim, over the 120 CPU-minute aim and within the 150 CPU-minute limit. The run before
+it, of commit 9a2b217 with the same benches and the same figures, took 26 min 53 s and
+132.3 CPU-minutes while sharing its first 10 minutes with the DC mismatch and VREF sweeps outside
+CI. The CI run of the next commit failed: the start-up fault's build lost the kit's PCell library
+to a KLayout run beside it (`doc/design_notes.md`, section Drawn leaves); 8ace2f1 mends that. The
+previous CI run with schematic leaves took 19 min 56 s and 94.5 CPU-minutes. The whole-converter
+runs now take 418 to 576 s, over the 420 s budget a run, and stay on `signoff/pending`
 (converter_run_time) with the three attempts made here: abstol at 100 pA, which halved the runs at
 ff_hot (the long-sleep deck from 243 to 109 s), the long-sleep release in a run of its own, and
 one shared pair of input inverters for the eleven bit switches (330 to 270 MOS).

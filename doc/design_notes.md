@@ -289,7 +289,7 @@ was not made smaller, and the converter's offset follows the extraction.
 | Transient aborts with "Timestep too small" and a step of 6.25e-21 s | The step is ngspice's minimum (1e-11 of the 5 ns maximum step) cut by 8 once more, so Newton failed at every step down to the minimum. Both aborts seen here came while the latch regenerated, 0.8 to 2.7 ns after a strobe. At 1.25265 us in the dc deck at ss_cold (extracted core, before rshunt) the input was within 0.2 mV of the trip point, with sp and sn near the metastable point, and gmin=1e-11, rshunt, looser abstol and vntol or a 2 ns step limit each let the run through, while reltol=1e-4 and trapezoidal integration did not. At 15.7508 us in a trial netlist run with trtol=7 the input was 173 mV, and the abort stayed at the same instant with itl4=50, gmin=1e-11, rshunt=1e12, abstol=1e-10 with vntol=1e-5, and a 2 ns step limit | Not found. The trim keeps every decision of the project's own inputs at least a third of a millivolt from the trip point, and trtol=7 is no longer used. No abort was seen with the settings now in use, but inputs that nobody chose can still meet one, so this stays on signoff/pending |
 
 | Whole-converter runs at ff_hot took 693 to 1,064 s on the drawn leaves, about twice those at tt and ss_cold (`signoff run signoff/arran.toml --only spec`, eleven runs at a time on eight cores) | The extracted leaves' single-finger devices leak enough at ff_hot to need many more Newton steps at ngspice's 1 pA abstol (7,039 against 6,134 timepoints in the long-sleep wake deck, and more iterations per point) | abstol=1e-10 in `benches/converter.inc`: the long-sleep wake deck at ff_hot took 109 s against 243 s with the same figures, and dc2 at tt and dc at ss_cold gave the same codes, currents and agreement. The pd deck sets 1 pA again, since it sums nanoampere leakages, and reads 0.175176 uA as before |
-| The clean-clone CI run with every leaf drawn took 26 min 53 s and 132.3 CPU-minutes, over the 25-minute and 120 CPU-minute aims (the previous, schematic leaves: 19 min 56 s and 94.5) | The converter netlist grew from about 490 MOS to 593 extracted ones with some 2,350 coupling capacitors, each gate finger a device, and the whole-converter runs take 420 to 622 s each | Three attempts, kept, that did not reach the aims: abstol=1e-10 (the long-sleep deck at ff_hot from 243 to 109 s alone, and dc at ff_hot from 922 s in a sign-off run without it to 567 s in CI with it), the long-sleep release in its own bench beside the five others, and one shared pair of input inverters for the eleven bit switches (330 to 270 MOS). The item stays on signoff/pending |
+| The clean-clone CI run with every leaf drawn took 26 min 53 s and 132.3 CPU-minutes, over the 25-minute and 120 CPU-minute aims (the previous, schematic leaves: 19 min 56 s and 94.5) | The converter netlist grew from about 490 MOS to 593 extracted ones with some 2,350 coupling capacitors, each gate finger a device, and the whole-converter runs take 420 to 622 s each | Three attempts, kept, that did not reach the aims: abstol=1e-10 (the long-sleep deck at ff_hot from 243 to 109 s alone, and dc at ff_hot from 922 s in a sign-off run without it to 567 s in CI with it), the long-sleep release in its own bench beside the five others, and one shared pair of input inverters for the eleven bit switches (330 to 270 MOS). The clean-clone CI run of 8ace2f1, with the same benches and alone on the machine, took 24 min 53 s and 125.3 CPU-minutes, within the wall-time aim and still over the CPU aim. The item stays on signoff/pending |
 | With the drawn leaves, the operating point of dc and dc2 fails at ss_cold (gmin and source stepping) and falls back to ngspice's transient operating point | Not found. The `.ic` levels now in `benches/converter.inc` still converge at tt and ff_hot | None. Both decks' codes at ss_cold are those of an ideal converter's shifted by the offset, as at the other corners, and the fallback is printed by signoff for dc2. With VREF fed through 300 ohm even the transient operating point failed at ss_cold ("trouble with node vref"), so `make vref-sweep` ran that point from power-up (`--power-up`); the model's array deck failed the same way in two DC mismatch draws at tt (Mismatch runs) |
 
 The case reported before this work (0.85 V, then -50 mV from the dc deck's first input step, at
