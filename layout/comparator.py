@@ -4,6 +4,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+from draw import nearest  # noqa: E402
+
 # devices: type, drain, gate, source, w (um), l (um), fingers, units
 # w and l are those of cells/arran_bias.spice, arran_preamp.spice and arran_latch.spice, and so
 # is the finger count except where noted. A device is drawn as `units` equal PCells of w/units
@@ -396,23 +399,15 @@ print(f"comparator: placed {sum(len(u) for u in row_units.values())} transistor 
 
 
 # connect each row to the nearest channels, and its sources to the nearest rail of their net
-def nearest(index, step, kind):
-    index += step
-    while 0 <= index < len(STACK):
-        if STACK[index][0] == kind:
-            return STACK[index][1]
-        index += step
-    return None
-
-
 for index, (kind, name) in enumerate(STACK):
     if kind != "row":
         continue
     step = -1 if ROWS[name][0] == "up" else 1
-    rail = nearest(index, step, "rail")
+    rail = nearest(STACK, index, step, "rail")
     for unit in row_units[name]:
-        draw_strips(unit, nearest(index, step, "channel"), rail_y[rail][:2] if rail else None)
-        draw_gate(unit, nearest(index, -step, "channel"))
+        draw_strips(unit, nearest(STACK, index, step, "channel"),
+                    rail_y[rail][:2] if rail else None)
+        draw_gate(unit, nearest(STACK, index, -step, "channel"))
 
 # NWell over the PMOS row, its channel and the avdd tie; pSD over the whole PMOS row
 pmos_units = row_units["pmos"]

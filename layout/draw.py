@@ -27,6 +27,17 @@ def grid(value):
     return int(round(value * 200)) * 5
 
 
+def nearest(stack, index, step, kind):
+    """Name of the nearest entry of a kind ("rail", "channel") from stack[index] in one
+    direction (step -1 below, +1 above), or None. Entries are (kind, name, ...) tuples."""
+    index += step
+    while 0 <= index < len(stack):
+        if stack[index][0] == kind:
+            return stack[index][1]
+        index += step
+    return None
+
+
 class Drawing:
     def __init__(self, name):
         self.name = name

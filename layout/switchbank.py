@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
-from draw import Drawing  # noqa: E402
+from draw import Drawing, nearest  # noqa: E402
 
 GAP = 0.24
 SLICE_GAP = 0.6
@@ -98,14 +98,6 @@ def draw_rows(name, schematic, slices, top_ports=(), bottom_ports=(), west_ports
             probe_cells[key] = (cell, strips, fingers, width, height)
         return probe_cells[key]
 
-    def neighbour(index, step, kind):
-        index += step
-        while 0 <= index < len(STACK):
-            if STACK[index][0] == kind:
-                return STACK[index][1]
-            index += step
-        return None
-
     # check the schematic against the rows
     placed = [d for slice_rows in slices for row in slice_rows.values() for d in row]
     missing = set(devices) - set(placed)
@@ -117,9 +109,9 @@ def draw_rows(name, schematic, slices, top_ports=(), bottom_ports=(), west_ports
     for index, (kind, row, orientation) in enumerate(STACK):
         if kind == "row":
             step = -1 if orientation == "up" else 1
-            row_of[row] = dict(sd=neighbour(index, step, "channel"),
-                               gates=neighbour(index, -step, "channel"),
-                               rail=neighbour(index, step, "rail"), orientation=orientation)
+            row_of[row] = dict(sd=nearest(STACK, index, step, "channel"),
+                               gates=nearest(STACK, index, -step, "channel"),
+                               rail=nearest(STACK, index, step, "rail"), orientation=orientation)
 
     # count the feeds of each slice, to leave room for them
     first, reach = {}, {}
