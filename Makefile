@@ -92,18 +92,19 @@ LAYOUT_SCRIPTS := $(addprefix layout/,comparator.py cdac.py sampler.py switchban
 # The kit's PCell library, loaded at every KLayout start, writes its preprocessed code to
 # fixed file names in the temporary directory and deletes them, so two KLayout runs at once
 # (fault copies built side by side) lose each other's files and the library fails to
-# register. Each recipe gives its runs a temporary directory of its own.
+# register. A recipe that runs KLayout with the kit starts with KIT_TMP, which gives it a
+# temporary directory of its own, removed on exit, and runs each script with KLAYOUT_KIT.
+KIT_TMP = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT
+KLAYOUT_KIT = TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r
+
 layout:
-	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
-	for script in $(LAYOUT_SCRIPTS); do \
-		TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r $$script || exit 1; \
+	@$(KIT_TMP) && for script in $(LAYOUT_SCRIPTS); do \
+		$(KLAYOUT_KIT) $$script || exit 1; \
 	done
 
 layout-png: layout
-	@tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
-	TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py && \
-	TMPDIR=$$tmp ARRAN_GDS=build/layout/arran_cdac.gds ARRAN_PNG=doc/cdac_layout.png \
-		KLAYOUT_PATH=$(KLAYOUT_PDK) $(KLAYOUT) -zz -r layout/png.py
+	@$(KIT_TMP) && $(KLAYOUT_KIT) layout/png.py && \
+	ARRAN_GDS=build/layout/arran_cdac.gds ARRAN_PNG=doc/cdac_layout.png $(KLAYOUT_KIT) layout/png.py
 
 # LU.b and wide-metal spacing measured on every drawn leaf; the array alone has no devices
 PASSIVE_CELLS := arran_cdac
