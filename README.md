@@ -216,8 +216,10 @@ The whole of `.ci/run`, on a clean clone of main (commit 8ace2f1) with an empty 
 the 25-minute aim, over the 120 CPU-minute aim and within the 150 CPU-minute limit. The run before
 it, of commit 9a2b217 with the same benches and the same figures, took 26 min 53 s and
 132.3 CPU-minutes while sharing its first 10 minutes with the DC mismatch and VREF sweeps outside
-CI. The CI run of the next commit failed: the start-up fault's build lost the kit's PCell library
-to a KLayout run beside it (`doc/design_notes.md`, section Drawn leaves); 8ace2f1 mends that. The
+CI. The clean-clone run of d37c766, which shares one layout helper between two scripts and
+names the KLayout call once in the Makefile (the GDS unchanged), gave the same figures in 25 min
+45 s and 128.6 CPU-minutes, so the wall time lies either side of the aim. The CI run of e6913a5
+failed: the start-up fault's build lost the kit's PCell library to a KLayout run beside it (`doc/design_notes.md`, section Drawn leaves); 8ace2f1 mends that. The
 previous CI run with schematic leaves took 19 min 56 s and 94.5 CPU-minutes. The whole-converter
 runs now take 418 to 576 s, over the 420 s budget a run, and stay on `signoff/pending`
 (converter_run_time) with the three attempts made here: abstol at 100 pA, which halved the runs at

@@ -387,7 +387,7 @@ These items are open on the project's list of pending items, `signoff/pending`:
 | Top-plate agreement at ss_cold | The transistors' top plate at the last decision of each DC conversion sits 0.20 to 0.23 LSB below the model's at ss_cold, against 0.1 LSB (tt and ff_hot meet it). The code agreement and the code error still hold there. The cause is not found. |
 | Array plate load | Each plate's load to everything but the top plate is within 1.5 fF a unit for the array as a whole (0.655 fF) and for p9 to p6, but not for p5 to the terminating plate, whose trunks run from the array's centre to its edge. The MSB still settles well inside its half cycle at 32 MHz. |
 | Simulator time-step aborts | Two converter transients once stopped with "Timestep too small" while the latch regenerated. No abort was seen with the settings now in use, but an input that nobody chose could still stop a run. This is a limit of the simulation, not a figure of the macro. |
-| Whole-converter run time | The whole-converter benches take 418 to 576 s a run in CI, over the project's budget of 420 s, and CI as a whole took 24 min 53 s and 125 CPU-minutes, within its aim of 25 minutes, over its aim of 120 CPU-minutes and within the 150 CPU-minute limit. It does not affect any figure. |
+| Whole-converter run time | The whole-converter benches take 418 to 576 s a run in CI, over the project's budget of 420 s, and CI as a whole took 24 min 53 s and 125 CPU-minutes (commit 8ace2f1; 25 min 45 s and 129 CPU-minutes for d37c766, the same benches), about its aim of 25 minutes, over its aim of 120 CPU-minutes and within the 150 CPU-minute limit. It does not affect any figure. |
 
 The whole macro in power-down draws 3.58 uA at ff_hot because the controller's DVDD stays live
 (see Supply currents). No row bounds that figure until the controller's supply is switched.
